@@ -3,7 +3,7 @@ Ladvane loop gains by Middlebrook double injection, channel built from its leave
 .include bench/include/host.inc
 .include bench/include/static_controls.inc
 
-.model quad hall_quad offset_mt=10
+.model quad hall_quad offset_mt=10 rc1=1.5 rc2=0.75 rc3=2.25 rc4=0.75
 vbz bz 0 0
 * Range and servo enable follow the supply through gains of 1 or 0, so the control block can
 * switch them without knowing the corner's supply.
@@ -13,8 +13,9 @@ eservo c_servo_en 0 vdd 0 0
 * CHANNEL AS IN LADVANE, WITH A PROBE IN EVERY LOOP
 nplate t1 t2 t3 t4 0 bz quad
 xbias vdd 0 ib_hi ib_lo ib_pre ib_servo bias_gen
-xhi vdd 0 ib_hi vrefh hi1 hi2 hi3 hi4 t1 t2 t3 t4 sense_hi t2 t3 t4 bias_amp_hi
-xlo vdd 0 ib_lo vrefl lo1 lo2 lo3 lo4 t1 t2 t3 t4 t1 t2 sense_lo t4 bias_amp_lo
+xhi vdd 0 ib_hi vrefh hi1 hi2 hi3 hi4 t1 t2 t3 t4 sense_hi t2 t3 t4 run bias_amp_hi
+xlo vdd 0 ib_lo vrefl lo1 lo2 lo3 lo4 t1 t2 t3 t4 t1 t2 sense_lo t4 run bias_amp_lo
+xgap vdd 0 hi1 hi2 hi3 hi4 lo1 lo2 lo3 lo4 vcm t1 t2 t3 t4 run gap_hold
 xmatrix vdd 0 rp1 rp2 rp3 rp4 rn1 rn2 rn3 rn4 t1 t2 t3 t4 inp_s inn_s fbp fbn spin_matrix
 xrfb vdd 0 wide aop aon fbp fbn rfb
 xamp vdd 0 ib_pre vcm inp inn aop aon cmo cmc chop outp outn preamp

@@ -3,7 +3,7 @@ Ladvane input-referred noise floor in the chopped band, .noise estimate of stati
 .include bench/include/channel.inc
 .include bench/include/static_controls.inc
 
-.model quad hall_quad offset_mt=10
+.model quad hall_quad offset_mt=10 rc1=1.5 rc2=0.75 rc3=2.25 rc4=0.75
 * the field source is the noise input: 1 V per tesla, so inoise reads in T/rtHz
 vbz bz 0 0 ac 1
 vwide c_wide 0 {vdd}

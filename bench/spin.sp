@@ -3,7 +3,7 @@ Ladvane spinning channel with full-scale field of both signs in both ranges
 .include bench/include/channel.inc
 .include bench/include/spin_controls.inc
 
-.model quad hall_quad offset_mt=10
+.model quad hall_quad offset_mt=10 rc1=1.5 rc2=0.75 rc3=2.25 rc4=0.75
 vservo c_servo_en 0 {vdd}
 vwide c_wide 0 {vdd}
 

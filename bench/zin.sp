@@ -3,7 +3,7 @@ Ladvane DC input impedance at the summing nodes, 5 mT range, offset servo off
 .include bench/include/channel.inc
 .include bench/include/static_controls.inc
 
-.model quad hall_quad offset_mt=10
+.model quad hall_quad offset_mt=10 rc1=1.5 rc2=0.75 rc3=2.25 rc4=0.75
 vbz bz 0 0
 vwide c_wide 0 0
 vservo c_servo_en 0 0

@@ -10,29 +10,29 @@ C {devices/opin.sym} -400 -560 0 0 {name=p3 lab=ib_hi}
 C {devices/opin.sym} -400 -540 0 0 {name=p4 lab=ib_lo}
 C {devices/opin.sym} -400 -520 0 0 {name=p5 lab=ib_pre}
 C {devices/opin.sym} -400 -500 0 0 {name=p6 lab=ib_servo}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=16 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vn}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {unit 8/4, 5 uA core branch} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2a W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {unit 16/8, 5 uA core branch, L=8 for supply rejection} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2a W=16 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=vp}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=vn}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=vr}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
 T {K = 4, separate units for matching} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2b W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2b W=16 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=vp}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=vn}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=vr}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M2c W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M2c W=16 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=vp}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=vn}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=vr}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M2d W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M2d W=16 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=vp}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=vn}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=vr}

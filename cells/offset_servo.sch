@@ -30,58 +30,93 @@ C {devices/lab_pin.sym} 20 450 0 1 {name=l9 lab=bp}
 C {devices/lab_pin.sym} -20 420 0 0 {name=l10 lab=bp}
 C {devices/lab_pin.sym} 20 390 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 20 420 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 590 0 0 {name=MB3 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 620 0 1 {name=l13 lab=vzero}
-C {devices/lab_pin.sym} -20 590 0 0 {name=l14 lab=bp}
-C {devices/lab_pin.sym} 20 560 0 1 {name=l15 lab=vdd}
-C {devices/lab_pin.sym} 20 590 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 760 0 0 {name=MB4 W=5.71 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 730 0 1 {name=l17 lab=vzero}
-C {devices/lab_pin.sym} -20 760 0 0 {name=l18 lab=vzero}
-C {devices/lab_pin.sym} 20 790 0 1 {name=l19 lab=rz}
-C {devices/lab_pin.sym} 20 760 0 1 {name=l20 lab=vss}
-T {output pair at 2.5 uA} 90 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 930 0 0 {name=RB4 W=0.35 L=179.67 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 900 0 1 {name=l21 lab=rz}
-C {devices/lab_pin.sym} 0 960 0 1 {name=l22 lab=vss}
-C {devices/lab_pin.sym} -20 930 0 0 {name=l23 lab=vss}
-T {tail node 0.45 V} 90 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MB5 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1070 0 1 {name=l24 lab=pb}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l25 lab=ib}
-C {devices/lab_pin.sym} 20 1130 0 1 {name=l26 lab=vss}
-C {devices/lab_pin.sym} 20 1100 0 1 {name=l27 lab=vss}
-T {sets the output current} 90 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1270 0 0 {name=MB6 W=1.32 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 1300 0 1 {name=l28 lab=pb}
-C {devices/lab_pin.sym} -20 1270 0 0 {name=l29 lab=pb}
-C {devices/lab_pin.sym} 20 1240 0 1 {name=l30 lab=rpb}
-C {devices/lab_pin.sym} 20 1270 0 1 {name=l31 lab=vdd}
-T {source at 2.5 uA} 90 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1440 0 0 {name=RB6 W=0.35 L=151.57 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1410 0 1 {name=l32 lab=vdd}
-C {devices/lab_pin.sym} 0 1470 0 1 {name=l33 lab=rpb}
-C {devices/lab_pin.sym} -20 1440 0 0 {name=l34 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1610 0 0 {name=MB7 W=1.32 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 1640 0 1 {name=l35 lab=nb}
-C {devices/lab_pin.sym} -20 1610 0 0 {name=l36 lab=pb}
-C {devices/lab_pin.sym} 20 1580 0 1 {name=l37 lab=rnb7}
-C {devices/lab_pin.sym} 20 1610 0 1 {name=l38 lab=vdd}
-T {sources and tails share one bias noise} 90 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1780 0 0 {name=RB7 W=0.35 L=151.57 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1750 0 1 {name=l39 lab=vdd}
-C {devices/lab_pin.sym} 0 1810 0 1 {name=l40 lab=rnb7}
-C {devices/lab_pin.sym} -20 1780 0 0 {name=l41 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1950 0 0 {name=MB8 W=2.77 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1920 0 1 {name=l42 lab=nb}
-C {devices/lab_pin.sym} -20 1950 0 0 {name=l43 lab=nb}
-C {devices/lab_pin.sym} 20 1980 0 1 {name=l44 lab=rnb}
-C {devices/lab_pin.sym} 20 1950 0 1 {name=l45 lab=vss}
-T {tail at 2.5 uA} 90 1930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2120 0 0 {name=RB8 W=0.35 L=102.61 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 2090 0 1 {name=l46 lab=rnb}
-C {devices/lab_pin.sym} 0 2150 0 1 {name=l47 lab=vss}
-C {devices/lab_pin.sym} -20 2120 0 0 {name=l48 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 590 0 0 {name=MB9 W=1.6 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 620 0 1 {name=l268 lab=sense}
+C {devices/lab_pin.sym} -20 590 0 0 {name=l269 lab=bp}
+C {devices/lab_pin.sym} 20 560 0 1 {name=l270 lab=vdd}
+C {devices/lab_pin.sym} 20 590 0 1 {name=l271 lab=vdd}
+T {1 uA from ib, MB10 at ib density} 90 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 760 0 0 {name=MB10 W=2.28 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 730 0 1 {name=l272 lab=sense}
+C {devices/lab_pin.sym} -20 760 0 0 {name=l273 lab=ref}
+C {devices/lab_pin.sym} 20 790 0 1 {name=l274 lab=vss}
+C {devices/lab_pin.sym} 20 760 0 1 {name=l275 lab=vss}
+T {Vgs at ib density is flat over the corners} 90 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 930 0 0 {name=MB11 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 900 0 1 {name=l276 lab=refp}
+C {devices/lab_pin.sym} -20 930 0 0 {name=l277 lab=sense}
+C {devices/lab_pin.sym} 20 960 0 1 {name=l278 lab=ref}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l279 lab=vss}
+T {follower, low Vgs for headroom under refp} 90 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1100 0 0 {name=RB11 W=0.35 L=255 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1070 0 1 {name=l280 lab=ref}
+C {devices/lab_pin.sym} 0 1130 0 1 {name=l281 lab=vss}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l282 lab=vss}
+T {2.2 uA as Vgs over R, so every IR drop is flat} 90 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1270 0 0 {name=CB W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1240 0 1 {name=l283 lab=sense}
+C {devices/lab_pin.sym} 0 1300 0 1 {name=l284 lab=vss}
+T {dominant pole of the reference loop} 90 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1440 0 0 {name=MB12 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=l285 lab=refp}
+C {devices/lab_pin.sym} -20 1440 0 0 {name=l286 lab=refp}
+C {devices/lab_pin.sym} 20 1410 0 1 {name=l287 lab=vdd}
+C {devices/lab_pin.sym} 20 1440 0 1 {name=l288 lab=vdd}
+T {no resistor, headroom for MB11 at 1.62 V} 90 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1610 0 0 {name=MB3 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1640 0 1 {name=l289 lab=vzero}
+C {devices/lab_pin.sym} -20 1610 0 0 {name=l290 lab=refp}
+C {devices/lab_pin.sym} 20 1580 0 1 {name=l291 lab=vdd}
+C {devices/lab_pin.sym} 20 1610 0 1 {name=l292 lab=vdd}
+T {2.2 uA, as MB12} 90 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1780 0 0 {name=MB4 W=5.71 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1750 0 1 {name=l293 lab=vzero}
+C {devices/lab_pin.sym} -20 1780 0 0 {name=l294 lab=vzero}
+C {devices/lab_pin.sym} 20 1810 0 1 {name=l295 lab=rz}
+C {devices/lab_pin.sym} 20 1780 0 1 {name=l296 lab=vss}
+T {output pair density at 2.2 uA} 90 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1950 0 0 {name=RB4 W=0.35 L=224 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1920 0 1 {name=l297 lab=rz}
+C {devices/lab_pin.sym} 0 1980 0 1 {name=l298 lab=vss}
+C {devices/lab_pin.sym} -20 1950 0 0 {name=l299 lab=vss}
+T {tail node 0.5 V} 90 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2120 0 0 {name=MB7 W=4.2 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 2150 0 1 {name=l300 lab=nb}
+C {devices/lab_pin.sym} -20 2120 0 0 {name=l301 lab=refp}
+C {devices/lab_pin.sym} 20 2090 0 1 {name=l302 lab=vdd}
+C {devices/lab_pin.sym} 20 2120 0 1 {name=l303 lab=vdd}
+T {2.4 uA, tails 13.5 uA at tt} 90 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2290 0 0 {name=MB8 W=5.54 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2260 0 1 {name=l304 lab=nb}
+C {devices/lab_pin.sym} -20 2290 0 0 {name=l305 lab=nb}
+C {devices/lab_pin.sym} 20 2320 0 1 {name=l306 lab=rnb}
+C {devices/lab_pin.sym} 20 2290 0 1 {name=l307 lab=vss}
+T {tail density at 2.4 uA} 90 2270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2460 0 0 {name=RB8 W=0.35 L=102.61 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 2430 0 1 {name=l308 lab=rnb}
+C {devices/lab_pin.sym} 0 2490 0 1 {name=l309 lab=vss}
+C {devices/lab_pin.sym} -20 2460 0 0 {name=l310 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2630 0 0 {name=MB5 W=5.54 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2600 0 1 {name=l311 lab=pb}
+C {devices/lab_pin.sym} -20 2630 0 0 {name=l312 lab=nb}
+C {devices/lab_pin.sym} 20 2660 0 1 {name=l313 lab=rnb5}
+C {devices/lab_pin.sym} 20 2630 0 1 {name=l314 lab=vss}
+T {as MB8, so the sources follow the tails} 90 2610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2800 0 0 {name=RB5 W=0.35 L=102.61 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 2770 0 1 {name=l315 lab=rnb5}
+C {devices/lab_pin.sym} 0 2830 0 1 {name=l316 lab=vss}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l317 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2970 0 0 {name=MB6 W=5.28 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 3000 0 1 {name=l318 lab=pb}
+C {devices/lab_pin.sym} -20 2970 0 0 {name=l319 lab=pb}
+C {devices/lab_pin.sym} 20 2940 0 1 {name=l320 lab=rpb}
+C {devices/lab_pin.sym} 20 2970 0 1 {name=l321 lab=vdd}
+T {source density at 2.4 uA} 90 2950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 3140 0 0 {name=RB6 W=0.35 L=118.7 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 3110 0 1 {name=l322 lab=vdd}
+C {devices/lab_pin.sym} 0 3170 0 1 {name=l323 lab=rpb}
+C {devices/lab_pin.sym} -20 3140 0 0 {name=l324 lab=vss}
+T {ratio trimmed for no common-mode current at tt} 90 3120 0 0 0.2 0.2 {}
 T {PICOAMPERE CHAIN} 1140 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 80 0 0 {name=MC1 W=2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 110 0 1 {name=l49 lab=na}
@@ -112,12 +147,13 @@ C {devices/lab_pin.sym} 1180 760 0 0 {name=l66 lab=pc}
 C {devices/lab_pin.sym} 1220 730 0 1 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 1220 760 0 1 {name=l68 lab=vdd}
 T {0.7 nA} 1290 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 930 0 0 {name=MC6 W=25.2 L=4 nf=60 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 930 0 0 {name=MC6 W=25.2 L=16 nf=60 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 900 0 1 {name=l69 lab=nc}
 C {devices/lab_pin.sym} 1180 930 0 0 {name=l70 lab=nc}
 C {devices/lab_pin.sym} 1220 960 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1100 0 0 {name=MC7 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {long L lifts Vgs clear of Vdsat at 105 C} 1290 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1100 0 0 {name=MC7 W=0.42 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1070 0 1 {name=l73 lab=ct}
 C {devices/lab_pin.sym} 1180 1100 0 0 {name=l74 lab=nc}
 C {devices/lab_pin.sym} 1220 1130 0 1 {name=l75 lab=vss}
@@ -174,12 +210,12 @@ C {devices/lab_pin.sym} 2420 1640 0 1 {name=l109 lab=vm}
 C {devices/lab_pin.sym} 2380 1610 0 0 {name=l110 lab=lg}
 C {devices/lab_pin.sym} 2420 1580 0 1 {name=l111 lab=vdd}
 C {devices/lab_pin.sym} 2420 1610 0 1 {name=l112 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1780 0 0 {name=MA7 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1780 0 0 {name=MA7 W=0.42 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1810 0 1 {name=l113 lab=vzero}
 C {devices/lab_pin.sym} 2380 1780 0 0 {name=l114 lab=end}
 C {devices/lab_pin.sym} 2420 1750 0 1 {name=l115 lab=ld}
 C {devices/lab_pin.sym} 2420 1780 0 1 {name=l116 lab=vdd}
-T {same junctions on ld as on vm} 2490 1760 0 0 0.2 0.2 {}
+T {copy of MR1, same junctions on ld as on vm} 2490 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1950 0 0 {name=CL W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 1920 0 1 {name=l117 lab=ld}
 C {devices/lab_pin.sym} 2400 1980 0 1 {name=l118 lab=vss}
@@ -269,29 +305,29 @@ C {devices/lab_pin.sym} 3600 1750 0 1 {name=l174 lab=nz}
 C {devices/lab_pin.sym} 3600 1810 0 1 {name=l175 lab=n1}
 C {devices/lab_pin.sym} 3580 1780 0 0 {name=l176 lab=vss}
 T {zero in the left half plane} 3690 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 1950 0 0 {name=MR1 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 1950 0 0 {name=MR1 W=0.42 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3620 1980 0 1 {name=l177 lab=vc}
 C {devices/lab_pin.sym} 3580 1950 0 0 {name=l178 lab=end}
 C {devices/lab_pin.sym} 3620 1920 0 1 {name=l179 lab=vm}
 C {devices/lab_pin.sym} 3620 1950 0 1 {name=l180 lab=vdd}
-T {shorts the capacitor while disabled} 3690 1930 0 0 0.2 0.2 {}
+T {shorts the capacitor while disabled, long L for little leakage at 105 C} 3690 1930 0 0 0.2 0.2 {}
 T {OUTPUT STAGE} 4740 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 4800 80 0 0 {name=RP1 W=0.35 L=24.12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4800 80 0 0 {name=RP1 W=0.35 L=19.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4800 50 0 1 {name=l181 lab=vdd}
 C {devices/lab_pin.sym} 4800 110 0 1 {name=l182 lab=rp1}
 C {devices/lab_pin.sym} 4780 80 0 0 {name=l183 lab=vss}
-T {0.35 V for noise} 4890 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4800 250 0 0 {name=RP2 W=0.35 L=24.12 model=res_high_po spiceprefix=X mult=1}
+T {0.27 V for noise} 4890 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4800 250 0 0 {name=RP2 W=0.35 L=19.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4800 220 0 1 {name=l184 lab=vdd}
 C {devices/lab_pin.sym} 4800 280 0 1 {name=l185 lab=rp2}
 C {devices/lab_pin.sym} 4780 250 0 0 {name=l186 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 420 0 0 {name=MP1 W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 420 0 0 {name=MP1 W=32 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4820 450 0 1 {name=l187 lab=outp}
 C {devices/lab_pin.sym} 4780 420 0 0 {name=l188 lab=pb}
 C {devices/lab_pin.sym} 4820 390 0 1 {name=l189 lab=rp1}
 C {devices/lab_pin.sym} 4820 420 0 1 {name=l190 lab=vdd}
-T {14 uA} 4890 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 590 0 0 {name=MP2 W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {13.5 uA, Vdsat 0.25 V at 105 C} 4890 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 590 0 0 {name=MP2 W=32 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4820 620 0 1 {name=l191 lab=outn}
 C {devices/lab_pin.sym} 4780 590 0 0 {name=l192 lab=pb}
 C {devices/lab_pin.sym} 4820 560 0 1 {name=l193 lab=rp2}
@@ -312,12 +348,13 @@ C {devices/lab_pin.sym} 4800 1070 0 1 {name=l203 lab=s1}
 C {devices/lab_pin.sym} 4800 1130 0 1 {name=l204 lab=s2}
 C {devices/lab_pin.sym} 4780 1100 0 0 {name=l205 lab=vss}
 T {gm of the output stage} 4890 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 1270 0 0 {name=MT1 W=16 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 1270 0 0 {name=MT1 W=32 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4820 1240 0 1 {name=l206 lab=s1}
 C {devices/lab_pin.sym} 4780 1270 0 0 {name=l207 lab=nb}
 C {devices/lab_pin.sym} 4820 1300 0 1 {name=l208 lab=rt1}
 C {devices/lab_pin.sym} 4820 1270 0 1 {name=l209 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 1440 0 0 {name=MT2 W=16 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Vdsat 0.16 V at 105 C} 4890 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 1440 0 0 {name=MT2 W=32 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4820 1410 0 1 {name=l210 lab=s2}
 C {devices/lab_pin.sym} 4780 1440 0 0 {name=l211 lab=nb}
 C {devices/lab_pin.sym} 4820 1470 0 1 {name=l212 lab=rt2}
@@ -326,6 +363,7 @@ C {sky130_fd_pr/res_high_po.sym} 4800 1610 0 0 {name=RT1 W=0.35 L=16.95 model=re
 C {devices/lab_pin.sym} 4800 1580 0 1 {name=l214 lab=rt1}
 C {devices/lab_pin.sym} 4800 1640 0 1 {name=l215 lab=vss}
 C {devices/lab_pin.sym} 4780 1610 0 0 {name=l216 lab=vss}
+T {0.24 V for noise} 4890 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4800 1780 0 0 {name=RT2 W=0.35 L=16.95 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4800 1750 0 1 {name=l217 lab=rt2}
 C {devices/lab_pin.sym} 4800 1810 0 1 {name=l218 lab=vss}

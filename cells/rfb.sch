@@ -54,12 +54,12 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 0 1000 0 0 {name=Rp10 L=53.07 model=res_hi
 C {devices/lab_pin.sym} 0 970 0 0 {name=l35 lab=p9}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l36 lab=fbp}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l37 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 600 0 0 {name=Mrange_p W=40 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 600 0 0 {name=Mrange_p W=60 L=0.15 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 270 570 0 0 {name=l38 lab=midp}
 C {devices/lab_pin.sym} 230 600 0 0 {name=l39 lab=wide_on}
 C {devices/lab_pin.sym} 270 630 0 0 {name=l40 lab=fbp}
 C {devices/lab_pin.sym} 270 600 0 0 {name=l41 lab=vss}
-T {272 ohm at slow_cold, 53 ohm at tt} 230 540 0 0 0.2 0.2 {}
+T {W=60 for 500 ohm at fs, 1.62 V, -40 C} 230 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 600 100 0 0 {name=Rn1 L=53.07 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 70 0 0 {name=l42 lab=aon}
 C {devices/lab_pin.sym} 600 130 0 0 {name=l43 lab=n1}
@@ -100,12 +100,12 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 600 1000 0 0 {name=Rn10 L=53.07 model=res_
 C {devices/lab_pin.sym} 600 970 0 0 {name=l69 lab=n9}
 C {devices/lab_pin.sym} 600 1030 0 0 {name=l70 lab=fbn}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l71 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 850 600 0 0 {name=Mrange_n W=40 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 850 600 0 0 {name=Mrange_n W=60 L=0.15 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 870 570 0 0 {name=l72 lab=midn}
 C {devices/lab_pin.sym} 830 600 0 0 {name=l73 lab=wide_on}
 C {devices/lab_pin.sym} 870 630 0 0 {name=l74 lab=fbn}
 C {devices/lab_pin.sym} 870 600 0 0 {name=l75 lab=vss}
-T {272 ohm at slow_cold, 53 ohm at tt} 830 540 0 0 0.2 0.2 {}
+T {W=60 for 500 ohm at fs, 1.62 V, -40 C} 830 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1300 100 0 0 {name=Rdummy1 L=53.07 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 70 0 0 {name=l76 lab=vss}
 C {devices/lab_pin.sym} 1300 130 0 0 {name=l77 lab=vss}

@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan of the channel was reviewed before design work against the requirements alone, by
-working concrete cases through it. A second review of the plan added cases S1 to S3. The table
-keeps each finding that held, its fix, and the test or run that covers it. A finding whose test
-belongs to a part that is not built yet says so, and the part stands in ``signoff/pending``.
+working concrete cases through it. A second review of the plan added cases S1 to S3. The first
+built channel was then reviewed from its netlists, waveforms and single-bench runs (cases L1 to
+L8), and the amended plan once more (cases A1 to A3). The table keeps each finding that held, its
+fix, and the test or run that covers it. A finding whose test belongs to a part that is not built
+yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -104,3 +106,96 @@ belongs to a part that is not built yet says so, and the part stands in ``signof
        0.05 %, and the droop is part of the settling budget.
      - Settling rows in the spin bench with the servo running; row servo_crossover (loop
        bench, at most 5 Hz in the 5 mT range).
+   * - L1
+     - ff, 105 C, 1.62 V, res and cap low: the pre-amplifier's NMOS cascodes xmc3 and xmc4 and the
+       bias cascode sat in triode, because bnc was a Vgs plus a resistor drop that grew with the
+       bias current. The 5 mT loop gain fell to 28 dB and the input impedance rose to 17.9 ohm
+       (29 ohm at fs, 105 C, 1.62 V).
+     - serious
+     - bnc comes from a weak diode whose Vgs tracks the sinks' Vdsat, the fold degeneration drop
+       is halved and replicated in the PMOS cascode bias, the cascoded replica diode is gone,
+       and a wider second stage sets y1 about 60 mV lower.
+     - ``make crossings`` (zin, loops and margins at twelve corners), row input_impedance.
+   * - L2
+     - fast_hot: the servo's output pair and xmb7 in triode at balance, so the span reached
+       +3.9 uA, and at ff, 105 C, 1.62 V, res low the servo's loop gain stayed under 0 dB.
+     - serious
+     - The output stage's currents come from a Vgs-over-resistor reference instead of ib, so its
+       resistor drops stay flat over the corners. The reset switch and its dummy are longer,
+       against their leakage at 105 C.
+     - Servo bench at every corner (rows servo_span, servo_margin), loops bench at the crossings.
+   * - L3
+     - slow_cold, 5 mT range: the output was last outside 0.1 % at 9.74 us into the phase, with
+       the loop crossing at 136 kHz.
+     - serious
+     - Smaller Miller capacitors (30 um square) and the L1 bias raise the slow_cold 5 mT
+       crossover to about 240 kHz, and the gap charge of L4 no longer reaches the amplifier.
+     - Rows settling_time_r5 and settling_time_r25 (spin bench), beside settling_r5 and
+       settling_r25; row phase_margin_core on the extracted core.
+   * - L4
+     - Every gap at tt and slow_cold: all four terminals rose to about 1.63 V within 5 ns and the
+       new phase dumped about 2.3 pC through the readout switches.
+     - serious
+     - A new leaf, gap_hold, makes run = OR(hi) AND OR(lo). Both bias amplifiers end their
+       drive on run alone (each select reaches its driver through a slow inverter), so the two
+       sides turn off within 0.27 ns of each other at every corner and crossing. Four 272 ohm
+       switches hold t1 to t4 at vcm while run is low.
+     - Rows gap_terminal_low and gap_terminal_high (spin bench, every corner, both ranges).
+   * - L5
+     - slow_cold: 45 to 50 mV of margin on the bias amplifiers' standard PMOS devices, and
+       14.5 mV on bias_amp_lo xmb3 at 1.56 V; below zero at ff and fs, 105 C, 1.62 V.
+     - moderate
+     - lvt devices for the cascode bias diodes and fold sources (high side MB4, M5, M6, low side
+       MB4, M9, M10) and half the current density in the low side's M7 and M8. Every analog
+       device of both amplifiers keeps at least 71 mV at every corner and crossing, and 78 mV
+       at slow_cold with 1.56 V.
+     - ``make crossings`` (margins bench at twelve corners) and a margins run at slow_cold with
+       1.56 V, recorded in ``doc/design_notes.md``.
+   * - L6
+     - tt: noise floor 103 nT/rtHz, with the folded cascode's NMOS sinks at 42.7 nT/rtHz each.
+     - moderate
+     - Sinks of 900 um2 (W=90 L=10) at the same Vdsat, so their flicker share halves without
+       headroom. The sinks give 21.5 nT/rtHz each.
+     - Row noise_floor_stretch (noise bench, a .noise estimate), now met.
+   * - L7
+     - The offset bench's plate was mirror-symmetric, so its own spun residual was exactly zero,
+       and only +10 mT of raw offset was run.
+     - moderate
+     - The channel's plate has the contact spread of the JFET comparison in the voltage-biased
+       readout thesis (section 3.3.3: 1.5, 0.75, 2.25 and 0.75 ohm). The offset bench runs both
+       signs and prints the worse magnitude, and the mismatch samples take +10 mT, the worse
+       sign at tt. With the spread, the samples showed the servo's own input offset (up to
+       94 mV on aop - aon) times the 0.7 % phase-to-phase change of the plate's source
+       resistance, about 25 uT. A servo with a smaller offset is still to be made (see
+       ``doc/design_notes.md``).
+     - Rows residual_offset_r25, residual_offset_r5, offset_3sigma_r25, offset_3sigma_r5.
+   * - L8
+     - The start-up bench printed 0 us because it measured from the end of the supply ramp.
+     - minor
+     - The bench measures from the supply crossing 1.62 V, on a 10 us and a 1 ms ramp. The
+       bias generator's core devices are L = 8 um, which lowers its change from 1.62 V to
+       1.98 V at fast_hot from 2.3 % to 1.9 %, inside the 2 % band on the slow ramp. The
+       reacquisition row now reads the distance from the phase's own final value. The
+       common-mode spread and the gap current are answered in ``doc/design_notes.md``.
+     - Row bias_startup with the planted start-up fault.
+   * - A1
+     - slow_cold, any phase change: 0.3 ns of turn-off skew between the two sides moves the
+       floating plate's common mode by 0.5 V.
+     - serious
+     - As L4: one run signal ends both sides' drive, and the plate is held at vcm in the gap.
+     - Rows gap_terminal_low and gap_terminal_high.
+   * - A3
+     - The drawn core: read current through a track outside both loops costs 15 uT per ohm of
+       imbalance at 27 C and 22 uT at -40 C.
+     - serious
+     - Each terminal's sense connection is taken at its pin in spin_matrix, with a separate
+       force track. The four terminal slices are one procedure placed four times. The
+       read-only resistance is 7.8 mohm a terminal and the imbalance is zero by construction.
+     - Path resistances in ``doc/design_notes.md``; offset rows on the extracted core.
+   * - A2
+     - slow_cold, start from reset: a weak-inversion servo input slews at 2.8 uA/ms and needs
+       2.7 ms to find 7.8 uA.
+     - serious
+     - Fast acquisition with an input linear over about +/-0.3 V, the count of fast cycles set
+       by a bench.
+     - Not built yet (sequencer). Listed in ``signoff/pending`` as sequencer_servo_start.

@@ -7,6 +7,9 @@ import numpy as np
 PHASE = 25e-6
 CYCLE = 4 * PHASE
 SETTLED = 12.5e-6  # start of the valid window in each phase
+SETTLE_BAND = 1e-3  # 0.1 % of the phase's final value
+GAP = 100e-9  # break-before-make deadband at every phase change
+GAP_AFTER = 200e-9  # the new phase's first edges, watched with the gap
 RFB = {"r25": 25e3, "r5": 125e3}
 FULL_SCALE_MT = {"r25": 25.0, "r5": 5.0}
 SWING = (0.3, 1.3)  # amplifier outputs must stay inside in the valid windows, or the offset is void
@@ -17,6 +20,8 @@ FAILED = 1e6  # printed in place of a figure that could not be trusted
 OFFSET_CYCLE = 100e-6
 SPIN_CYCLES = {"pos": 100e-6, "neg": 200e-6}
 SCALES = ("r25", "r5")
+SIGNS = ("pos", "neg")  # raw offset of the plate, +10 mT and -10 mT
+SAMPLE_SIGN = "pos"  # the sign that is worse at tt carries the mismatch samples
 OFFSET_COLUMNS = ["vd", "aop", "aon", "isc"]
 SPIN_COLUMNS = ["vd", "aop", "aon", "t1", "t2", "t3", "t4", "vdd", "isupply", "isc"]
 
@@ -103,6 +108,37 @@ def output_range(columns, cycle_starts):
     return float(both.min()), float(both.max())
 
 
+def settle_time(columns, cycle_start):
+    """Latest time into a phase at which the output is still outside 0.1 % of its final value."""
+    time, vd = columns["time"], columns["vd"]
+    worst = 0.0
+    for k in range(4):
+        start = cycle_start + k * PHASE
+        stop = start + PHASE
+        final = value_at(time, vd, stop)
+        if final == 0:
+            raise ValueError(f"zero output at {stop:g} s, settling undefined")
+        inside = (time >= start) & (time <= stop)
+        outside = inside & (np.abs(vd - final) > SETTLE_BAND * abs(final))
+        if np.any(outside):
+            worst = max(worst, float(time[outside].max()) - start)
+    return worst
+
+
+def gap_range(columns, first=PHASE):
+    """Lowest and highest plate terminal through every gap from the given phase change on."""
+    time = columns["time"]
+    inside = np.zeros(time.shape, dtype=bool)
+    boundary = first
+    while boundary < time[-1] - EDGE:
+        inside |= (time >= boundary) & (time <= boundary + GAP + GAP_AFTER)
+        boundary += PHASE
+    if not np.any(inside):
+        raise ValueError("no data inside the gaps")
+    terminals = np.concatenate([columns[f"t{k}"][inside] for k in range(1, 5)])
+    return float(terminals.min()), float(terminals.max())
+
+
 def nominal_v_per_mt(columns, scale):
     """2 x Rfb times the short-circuit current per mT of the ideally biased reference plate."""
     isc = float(np.median(columns["isc"]))
@@ -112,30 +148,40 @@ def nominal_v_per_mt(columns, scale):
 
 
 def offset_figures(runs):
-    """runs: waveform columns of each range."""
+    """runs: waveform columns of each range and sign of the raw offset, keyed (scale, sign). A
+    mismatch sample runs only SAMPLE_SIGN, and then no magnitude over both signs is printed."""
     figures = {}
+    signs = [sign for sign in SIGNS if all((scale, sign) in runs for scale in SCALES)]
+    if SAMPLE_SIGN not in signs:
+        raise ValueError(f"no {SAMPLE_SIGN} raw-offset runs")
     for scale in SCALES:
-        columns = runs[scale]
-        low, high = output_range(columns, [OFFSET_CYCLE])
-        residual = cycle_mean(columns, OFFSET_CYCLE) / nominal_v_per_mt(columns, scale) * 1e3
-        if low < SWING[0] or high > SWING[1]:
-            residual = FAILED
-        figures[f"offset_ut_{scale}"] = residual
-        figures[f"offset_abs_ut_{scale}"] = abs(residual)
-        figures[f"out_min_v_{scale}"] = low
-        figures[f"out_max_v_{scale}"] = high
+        for sign in signs:
+            columns = runs[scale, sign]
+            low, high = output_range(columns, [OFFSET_CYCLE])
+            residual = cycle_mean(columns, OFFSET_CYCLE) / nominal_v_per_mt(columns, scale) * 1e3
+            if low < SWING[0] or high > SWING[1]:
+                residual = FAILED
+            figures[f"offset_ut_{scale}_{sign}"] = residual
+            figures[f"out_min_v_{scale}_{sign}"] = low
+            figures[f"out_max_v_{scale}_{sign}"] = high
+        figures[f"offset_ut_{scale}"] = figures[f"offset_ut_{scale}_{SAMPLE_SIGN}"]
+        if len(signs) == len(SIGNS):
+            figures[f"offset_abs_ut_{scale}"] = max(abs(figures[f"offset_ut_{scale}_{sign}"]) for sign in SIGNS)
     return figures
 
 
-def bias_error_mv(columns, cycle_start, delay=2e-6):
-    """Worst bias-terminal error a given time after each phase change."""
-    worst = 0.0
+def bias_errors_mv(columns, cycle_start, delay=2e-6):
+    """Worst bias-terminal distance a given time after each phase change from the same terminal at
+    the end of its phase (reacquisition), and worst static error at the end of a phase."""
+    reacquisition = static = 0.0
     for k in range(4):
-        at = cycle_start + k * PHASE + delay
-        high = value_at(columns["time"], columns[f"t{k + 1}"], at)
-        low = value_at(columns["time"], columns[f"t{(k + 2) % 4 + 1}"], at)
-        worst = max(worst, abs(high - 1.3), abs(low - 0.3))
-    return worst * 1e3
+        start = cycle_start + k * PHASE
+        for name, target in ((f"t{k + 1}", 1.3), (f"t{(k + 2) % 4 + 1}", 0.3)):
+            early = value_at(columns["time"], columns[name], start + delay)
+            final = value_at(columns["time"], columns[name], start + PHASE)
+            reacquisition = max(reacquisition, abs(early - final))
+            static = max(static, abs(final - target))
+    return reacquisition * 1e3, static * 1e3
 
 
 def spin_figures(runs):
@@ -154,28 +200,42 @@ def spin_figures(runs):
         figures[f"nominal_mv_per_mt_{scale}"] = nominal * 1e3
         figures[f"gain_error_pct_{scale}"] = error
         figures[f"settle_pct_{scale}"] = max(settling_pct(columns, start) for start in SPIN_CYCLES.values())
+        figures[f"settle_us_{scale}"] = max(settle_time(columns, start) for start in SPIN_CYCLES.values()) * 1e6
+        figures[f"gap_min_v_{scale}"], figures[f"gap_max_v_{scale}"] = gap_range(columns)
         low, high = output_range(columns, SPIN_CYCLES.values())
         figures[f"out_min_v_{scale}"] = low
         figures[f"out_max_v_{scale}"] = high
     figures["gain_error_pct"] = max(errors)
     figures["out_min_v"] = min(figures[f"out_min_v_{scale}"] for scale in SCALES)
     figures["out_max_v"] = max(figures[f"out_max_v_{scale}"] for scale in SCALES)
+    figures["settle_us"] = max(figures[f"settle_us_{scale}"] for scale in SCALES)
+    figures["gap_min_v"] = min(figures[f"gap_min_v_{scale}"] for scale in SCALES)
+    figures["gap_max_v"] = max(figures[f"gap_max_v_{scale}"] for scale in SCALES)
     columns = runs["r25"]
     start = SPIN_CYCLES["pos"]
     power = columns["vdd"] * -columns["isupply"]
     figures["power_mw"] = mean_between(columns["time"], power, start, start + CYCLE) * 1e3
-    figures["bias_error_mv"] = bias_error_mv(columns, start)
+    figures["bias_error_mv"], figures["bias_static_mv"] = bias_errors_mv(columns, start)
     return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of spin-cycle waveforms")
     parser.add_argument("bench", choices=["offset", "spin"])
-    parser.add_argument("r25", help="wrdata file of the 25 mT range")
-    parser.add_argument("r5", help="wrdata file of the 5 mT range")
+    parser.add_argument("files", nargs="+",
+                        help="wrdata files: spin r25 r5; offset r25 r5 at +10 mT, then r25 r5 at -10 mT but for a mismatch sample")
     args = parser.parse_args(argv)
-    names = OFFSET_COLUMNS if args.bench == "offset" else SPIN_COLUMNS
-    runs = {scale: read_wrdata(getattr(args, scale), names) for scale in SCALES}
+    if args.bench == "offset":
+        keys = [(scale, sign) for sign in SIGNS for scale in SCALES][:len(args.files)]
+        names = OFFSET_COLUMNS
+        allowed = (len(SCALES), len(SCALES) * len(SIGNS))
+    else:
+        keys = list(SCALES)
+        names = SPIN_COLUMNS
+        allowed = (len(keys),)
+    if len(args.files) not in allowed:
+        parser.error(f"{args.bench} takes {' or '.join(map(str, allowed))} files, got {len(args.files)}")
+    runs = {key: read_wrdata(path, names) for key, path in zip(keys, args.files)}
     figures = offset_figures(runs) if args.bench == "offset" else spin_figures(runs)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -35,11 +35,19 @@ def offset_run(residual_v, amplifier_offset_v=0.05, swing=0.1, isc=158e-9):
     return {"time": time, "vd": vd, "aop": chopped, "aon": 1.6 - chopped, "isc": np.full_like(time, isc)}
 
 
-def figures(tmp_path, bench, r25, r5):
+def figures(tmp_path, bench, r25, r5, r25_neg=None, r5_neg=None):
+    """Offset runs repeat the +10 mT waveforms for -10 mT unless given."""
     names = demod.OFFSET_COLUMNS if bench == "offset" else demod.SPIN_COLUMNS
+    if bench == "spin":
+        given = {"r25": r25, "r5": r5}
+    else:
+        given = {("r25", "pos"): r25, ("r5", "pos"): r5,
+                 ("r25", "neg"): r25 if r25_neg is None else r25_neg,
+                 ("r5", "neg"): r5 if r5_neg is None else r5_neg}
     runs = {}
-    for scale, columns in (("r25", r25), ("r5", r5)):
-        runs[scale] = demod.read_wrdata(write(tmp_path / f"{bench}_{scale}.dat", columns, names), names)
+    for key, columns in given.items():
+        name = "_".join(key) if isinstance(key, tuple) else key
+        runs[key] = demod.read_wrdata(write(tmp_path / f"{bench}_{name}.dat", columns, names), names)
     return demod.offset_figures(runs) if bench == "offset" else demod.spin_figures(runs)
 
 
@@ -62,10 +70,23 @@ def test_offset_sign_is_kept(tmp_path):
     assert abs(result["offset_ut_r5"]) < 1e-3
 
 
+def test_offset_worse_sign_in_both_orders(tmp_path):
+    isc = 158e-9
+    small = offset_run(1e-3 * 2 * demod.RFB["r25"] * isc, isc=isc)
+    large = offset_run(-6e-3 * 2 * demod.RFB["r25"] * isc, isc=isc)
+    quiet = offset_run(0.0, isc=isc)
+    for positive, negative in ((small, large), (large, small)):
+        result = figures(tmp_path, "offset", positive, quiet, negative, quiet)
+        assert result["offset_abs_ut_r25"] == pytest.approx(6.0, rel=0.02)
+        signed = result[f"offset_ut_r25_{demod.SAMPLE_SIGN}"]
+        assert result["offset_ut_r25"] == signed
+        assert result["offset_ut_r25_pos"] == pytest.approx(1.0 if positive is small else -6.0, rel=0.02)
+
+
 def test_offset_fails_when_outputs_leave_their_range(tmp_path):
     result = figures(tmp_path, "offset", offset_run(0.0), offset_run(0.0, swing=0.55))
     assert result["offset_abs_ut_r5"] == demod.FAILED
-    assert result["out_max_v_r5"] == pytest.approx(1.35)
+    assert result["out_max_v_r5_pos"] == pytest.approx(1.35)
     assert result["offset_abs_ut_r25"] < 1e-3
 
 
@@ -124,6 +145,60 @@ def test_settling_sees_late_error(tmp_path):
     assert result["settle_pct_r5"] < 1e-3
 
 
+def test_settle_time_known_answer(tmp_path):
+    # a reversal from -L to +L with tau 0.5 us enters the 0.1 % band after tau ln(2000), 3.80 us
+    result = figures(tmp_path, "spin", spin_run(nominal()), spin_run(nominal() * 5, 5))
+    assert result["settle_us_r25"] == pytest.approx(0.5 * np.log(2000), abs=0.06)
+    assert result["settle_us"] == pytest.approx(0.5 * np.log(2000), abs=0.06)
+
+
+def test_settle_time_catches_slow_range_in_both_orders(tmp_path):
+    slow = spin_run(nominal() * 5, 5)
+    slow["vd"] = phase_steps(slow["time"], [f * nominal() * 5 for f in (5, 5, -5) for _ in range(4)], tau=1e-6)
+    fast = spin_run(nominal())
+    result = figures(tmp_path, "spin", fast, slow)
+    assert result["settle_us_r5"] == pytest.approx(np.log(2000), abs=0.06)
+    assert result["settle_us"] == pytest.approx(np.log(2000), abs=0.06)
+    fast_r5 = spin_run(nominal() * 5, 5)
+    slow_r25 = spin_run(nominal())
+    slow_r25["vd"] = phase_steps(slow_r25["time"], [f * nominal() for f in (25, 25, -25) for _ in range(4)], tau=1e-6)
+    result = figures(tmp_path, "spin", slow_r25, fast_r5)
+    assert result["settle_us"] == pytest.approx(np.log(2000), abs=0.06)
+
+
+def test_gap_range_sees_only_the_gaps(tmp_path):
+    run = spin_run(nominal())
+    time = run["time"]
+    in_gap = (time > 150e-6 + 20e-9) & (time < 150e-6 + 80e-9)
+    mid_phase = (time > 160e-6) & (time < 161e-6)
+    run["t3"] = np.where(in_gap, 1.62, np.where(mid_phase, 1.75, run["t3"]))
+    run["t1"] = np.where(in_gap, 0.12, run["t1"])
+    result = figures(tmp_path, "spin", run, spin_run(nominal() * 5, 5))
+    assert result["gap_max_v_r25"] == pytest.approx(1.62)
+    assert result["gap_min_v_r25"] == pytest.approx(0.12)
+    assert result["gap_max_v"] == pytest.approx(1.62)
+    assert result["gap_min_v_r5"] == pytest.approx(0.8)
+
+
+def test_bias_error_separates_reacquisition_from_static_error(tmp_path):
+    run = spin_run(nominal())
+    time = run["time"]
+    # phase 3 of cycle 2 drives t3 high: 1.3005 V at its end, 1.3020 V at 2 us, and t1 low at 0.3 V
+    start = 100e-6 + 2 * demod.PHASE
+    inside = (time >= start) & (time < start + demod.PHASE + STEP / 2)
+    run["t3"] = np.where(inside, 1.3005 + 0.0015 * np.exp(-(time - start - 2e-6) / 1e-6), run["t3"])
+    run["t1"] = np.where(inside, 0.3, run["t1"])
+    for k, (high, low) in enumerate(((1, 3), (2, 4), (3, 1), (4, 2))):
+        if k == 2:
+            continue
+        phase = (time >= 100e-6 + k * demod.PHASE) & (time < 100e-6 + (k + 1) * demod.PHASE + STEP / 2)
+        run[f"t{high}"] = np.where(phase, 1.3, run[f"t{high}"])
+        run[f"t{low}"] = np.where(phase, 0.3, run[f"t{low}"])
+    result = figures(tmp_path, "spin", run, spin_run(nominal() * 5, 5))
+    assert result["bias_error_mv"] == pytest.approx(1.5, rel=0.02)
+    assert result["bias_static_mv"] == pytest.approx(0.5 + 1.5 * np.exp(-23), abs=0.01)
+
+
 def test_truncated_file_fails(tmp_path):
     run = spin_run(nominal())
     keep = run["time"] < 250e-6
@@ -143,7 +218,16 @@ def test_garbled_and_missing_input_fails(tmp_path):
     with pytest.raises(ValueError):
         demod.read_wrdata(path, demod.SPIN_COLUMNS)
     with pytest.raises(FileNotFoundError):
-        demod.main(["offset", str(path), str(tmp_path / "absent.dat")])
-    assert demod.main(["offset", str(path), str(path)]) == 0
+        demod.main(["offset", str(path), str(path), str(path), str(tmp_path / "absent.dat")])
+    assert demod.main(["offset", str(path), str(path), str(path), str(path)]) == 0
     with pytest.raises(SystemExit):
-        demod.main(["offset", str(path)])
+        demod.main(["offset", str(path), str(path), str(path)])
+
+
+def test_mismatch_sample_prints_no_magnitude_over_both_signs(tmp_path, capsys):
+    path = write(tmp_path / "offset.dat", offset_run(0.0), demod.OFFSET_COLUMNS)
+    assert demod.main(["offset", str(path), str(path)]) == 0
+    printed = capsys.readouterr().out
+    assert f"offset_ut_r25_{demod.SAMPLE_SIGN} = " in printed
+    assert "offset_ut_r5 = " in printed
+    assert "offset_abs" not in printed

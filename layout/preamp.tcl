@@ -1,0 +1,776 @@
+set cell preamp
+file delete -force $cell.mag
+
+# HELPERS
+proc on_grid {v} { expr {round($v * 200.0) / 200.0} }
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [on_grid [expr {min($x1, $x2)}]]
+    set xb [on_grid [expr {max($x1, $x2)}]]
+    set ya [on_grid [expr {min($y1, $y2)}]]
+    set yb [on_grid [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# via arrays over an area, each metal 0.05 past the cuts
+proc via2 {x1 y1 x2 y2} {
+    rect metal2 $x1 $y1 $x2 $y2
+    rect metal3 $x1 $y1 $x2 $y2
+    rect via2 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+}
+
+proc via3 {x1 y1 x2 y2} {
+    rect metal3 $x1 $y1 $x2 $y2
+    rect metal4 $x1 $y1 $x2 $y2
+    rect via3 [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+}
+
+proc via1box {x1 y1 x2 y2} {
+    rect metal1 $x1 $y1 $x2 $y2
+    rect metal2 $x1 $y1 $x2 $y2
+    rect via1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+}
+
+proc place {dev name x y {orient {}}} {
+    box 0 0 0 0
+    getcell $dev child 0 0 parent [on_grid $x]um [on_grid $y]um {*}$orient
+    identify $name
+}
+
+proc pin {name index layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+# generator cells, one per parameter set
+proc generate {model args} {
+    global made
+    set key [concat $model $args]
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$args]
+    }
+    return $made($key)
+}
+
+# TRANSISTORS
+# A device is placed by its diffusion centre. The generator centres the cell on its guard ring, so a
+# gate row on one side only moves the diffusion 0.155 um (nfet) or 0.18 um (pfet) away from that row.
+proc mos {name model w l nf x yd pads strips gates {ring_bar {}}} {
+    global dev
+    set type [string index $model 0]
+    set pitch [expr {$l < 0.3 && $nf > 1 ? 0.48 : $l + 0.29}]
+    set shift [expr {$type eq "n" ? 0.155 : 0.18}]
+    switch $pads {
+        top    { set options [list topc 1 botc 0 viagb 100]; set yc [expr {$yd + $shift}] }
+        bottom { set options [list topc 0 botc 1 viagt 100]; set yc [expr {$yd - $shift}] }
+        both   { set options [list viag[expr {$type eq "n" ? "b" : "t"}] 100]; set yc $yd }
+    }
+    if {$ring_bar ne {}} { set options [list $ring_bar 100] }
+    place [generate $model w $w l $l nf $nf {*}$options] x$name $x $yc
+    set dev($name) [dict create type $type w $w l $l nf $nf x $x yd $yd pitch $pitch pads $pads \
+        strips $strips gates $gates]
+}
+
+proc attr {name key} { global dev; dict get $dev($name) $key }
+proc strip_x {name k} { expr {[attr $name x] + ($k - [attr $name nf] / 2.0) * [attr $name pitch]} }
+proc gate_x {name k} { expr {[attr $name x] + ($k + 0.5 - [attr $name nf] / 2.0) * [attr $name pitch]} }
+proc top {name} { expr {[attr $name yd] + [attr $name w] / 2.0} }
+proc bottom {name} { expr {[attr $name yd] - [attr $name w] / 2.0} }
+
+# gate contact row, widened outward so it holds a via1
+proc pad_row {name side} {
+    set near [expr {[attr $name type] eq "n" ? 0.16 : 0.205}]
+    if {$side eq "top"} {
+        return [list [expr {[top $name] + $near}] [expr {[top $name] + $near + 0.36}]]
+    }
+    return [list [expr {[bottom $name] - $near - 0.36}] [expr {[bottom $name] - $near}]]
+}
+
+proc gate_y {name side} { expr {[lindex [pad_row $name $side] 0] + 0.18} }
+
+# Strips on the supply run to the guard ring bar on the side without gate contacts.
+proc tie {name net} {
+    set k 0
+    foreach strip [attr $name strips] {
+        if {$strip eq $net} {
+            set x [strip_x $name $k]
+            if {[attr $name type] eq "n"} {
+                rect metal1 [expr {$x - 0.115}] [expr {[bottom $name] - 0.59}] \
+                    [expr {$x + 0.115}] [bottom $name]
+            } else {
+                rect metal1 [expr {$x - 0.115}] [top $name] [expr {$x + 0.115}] [expr {[top $name] + 0.59}]
+            }
+        }
+        incr k
+    }
+}
+
+# met2 bar from y1 to y2 with via1 on every strip of the net; ends may be stretched to xa and xb
+proc bar {name net y1 y2 {xa {}} {xb {}}} {
+    set xs {}
+    set k 0
+    foreach strip [attr $name strips] {
+        if {$strip eq $net} {
+            set x [strip_x $name $k]
+            lappend xs $x
+            rect metal1 [expr {$x - 0.13}] [expr {$y1 + 0.02}] [expr {$x + 0.13}] [expr {$y2 - 0.02}]
+            rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
+        }
+        incr k
+    }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    if {$xa ne {}} { set x1 [expr {min($x1, $xa)}] }
+    if {$xb ne {}} { set x2 [expr {max($x2, $xb)}] }
+    rect metal2 $x1 $y1 $x2 $y2
+}
+
+# met2 bar along a gate contact row with via1 on every finger of the net. Every contact on the row is
+# widened, since a bare one is under the met1 minimum area.
+proc gate_bar {name side net {xa {}} {xb {}}} {
+    lassign [pad_row $name $side] y1 y2
+    set half [expr {max([attr $name l] - 0.04, 0.29) / 2.0}]
+    set alternating [expr {[attr $name l] < 0.3 && [attr $name nf] > 1}]
+    set xs {}
+    set k 0
+    foreach gate [attr $name gates] {
+        if {!$alternating || ($k % 2) == ($side eq "top")} {
+            set x [gate_x $name $k]
+            rect metal1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+            if {$gate eq $net} {
+                lappend xs $x
+                rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
+            }
+        }
+        incr k
+    }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    if {$xa ne {}} { set x1 [expr {min($x1, $xa)}] }
+    if {$xb ne {}} { set x2 [expr {max($x2, $xb)}] }
+    rect metal2 $x1 $y1 $x2 $y2
+}
+
+# Row placement from a cursor: the next device sits one gap beyond the last one's well edge.
+proc half_width {nf l} { expr {$nf * ($l < 0.3 && $nf > 1 ? 0.48 : $l + 0.29) / 2.0 + 0.835} }
+proc next {nf l {gap 1.0}} {
+    global cursor
+    set x [expr {$cursor + $gap + [half_width $nf $l]}]
+    set cursor [expr {$x + [half_width $nf $l]}]
+    return $x
+}
+
+# strip and gate lists
+proc repeat {count args} {
+    set out {}
+    for {set i 0} {$i < $count} {incr i} { lappend out {*}$args }
+    return $out
+}
+proc alternate {nf even odd} {
+    set out {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend out [expr {$k % 2 ? $odd : $even}] }
+    return $out
+}
+
+# ROUTING HELPERS
+# Vertical runs are metal3 and horizontal tracks metal2; a tap is a via2 onto whatever metal2 lies there.
+proc tap {x y {w 0.6} {h 0.38}} {
+    via2 [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+proc vline {x y1 y2 taps {w 0.6}} {
+    rect metal3 [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
+    foreach y $taps { tap $x $y $w }
+}
+
+proc track {y x1 x2} {
+    rect metal2 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
+}
+
+# stretch toward the outside of the half a device sits in
+proc outward {sign value} {
+    return [expr {$sign < 0 ? [list -$value {}] : [list {} $value]}]
+}
+proc inward {sign value} {
+    return [expr {$sign < 0 ? [list {} -$value] : [list $value {}]}]
+}
+
+# via1 onto a resistor terminal, met2 pad widened for the next hop
+proc pad_via {x y1 y2} {
+    rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    rect metal2 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.03}] [expr {$x + 0.13}] [expr {$y2 - 0.03}]
+}
+
+load $cell
+
+# FLOORPLAN
+# Rows from the bottom: row N on the vss rail, row T on the second vss rail, the input pair, row P
+# hanging from the vdd rail. The core is mirrored about x = 0, side 1 left and side 2 right.
+set left -157.0
+set right 149.0
+set rail_n 2.5             ;# top of the bottom vss rail
+set rail_t 39.5            ;# top of the middle vss rail
+set rail_p 167.5           ;# bottom of the vdd rail
+set pair_y 86.5            ;# diffusion centre of the lower input row
+set load_x -119.1          ;# the four bp2 mirror loads
+set n_base [expr {$rail_n + 0.36}]
+set t_base [expr {$rail_t + 0.36}]
+set p_base [expr {$rail_p - 0.36}]
+
+# channel tracks
+array set c1 {ib 27.2 vcm 28.5 bns 29.8 cmt1 29.8 bnc 31.1 cmt2 31.1 bp 32.4 bpc 33.7 bp2 35.0}
+array set c2 {bt 65.2 bnc 66.5 cmc 67.8 aon 69.1 aop 70.4}
+array set c3 {bp 128.2 bpc 129.5 bp2 130.8}
+
+# INPUT PAIR
+# Two rows of 20 finger pairs, ABBA above and BAAB below, with dummies tied to vss at both ends.
+set pair_rows [list lower $pair_y BAAB viagb upper [expr {$pair_y + 26.57}] ABBA viagt]
+foreach {row y order ring_bar} $pair_rows {
+    set strips {}
+    set gates {}
+    for {set j 0} {$j < 20} {incr j} {
+        set side [string index $order [expr {$j % 4}]]
+        lappend strips tail [expr {$side eq "A" ? "x1" : "x2"}]
+        lappend gates {*}[repeat 2 [expr {$side eq "A" ? "inp" : "inn"}]]
+    }
+    lappend strips tail
+    mos pair_$row nfet_01v8_lvt 25 1 40 0 $y both $strips $gates $ring_bar
+    foreach sign {-1 1} {
+        set name dummy_${row}_[expr {$sign < 0 ? "left" : "right"}]
+        mos $name nfet_01v8_lvt 25 1 2 [expr {$sign * 28.23}] $y both {vss vss vss} {vss vss} $ring_bar
+        set edge [expr {$ring_bar eq "viagb" ? [bottom $name] - 0.9 : [top $name] + 0.9}]
+        set inner [expr {$ring_bar eq "viagb" ? [bottom $name] + 0.3 : [top $name] - 0.3}]
+        rect metal1 [expr {[strip_x $name 0] - 0.115}] $edge [expr {[strip_x $name 2] + 0.115}] $inner
+    }
+    # the generator stops each ring bar short of the shared ring side
+    set edge [expr {$ring_bar eq "viagb" ? [bottom pair_$row] - 0.9 : [top pair_$row] + 0.67}]
+    rect metal1 -30.0 $edge 30.0 [expr {$edge + 0.23}]
+    bar pair_$row x1 [expr {$y + 5}] [expr {$y + 10}]
+    bar pair_$row tail [expr {$y - 2.5}] [expr {$y + 2.5}]
+    bar pair_$row x2 [expr {$y - 10}] [expr {$y - 5}]
+    gate_bar pair_$row top inp -33.1
+    gate_bar pair_$row bottom inn {} 33.1
+}
+
+# ROW T
+mos mt nfet_01v8 24 1 28 0 [expr {$t_base + 12}] top [alternate 28 vss tail] [repeat 28 bt]
+tie mt vss
+gate_bar mt top bt
+bar mt tail [expr {$t_base + 8}] [expr {$t_base + 12}] -25 25
+foreach sign {-1 1} side {1 2} {
+    set name mkt$side
+    mos $name nfet_01v8 15 1 4 [expr {$sign * 23.81}] [expr {$t_base + 7.5}] \
+        top [alternate 4 vss tail] [repeat 4 cmc]
+    tie $name vss
+    bar $name tail [expr {$t_base + 8}] [expr {$t_base + 12}]
+    gate_bar $name top cmc
+
+    set name mc[expr {$side + 2}]
+    mos $name nfet_01v8 10 2 8 [expr {$sign * 43.2}] [expr {$t_base + 5}] \
+        top [alternate 8 z$side y$side] [repeat 8 bnc]
+    bar $name z$side [expr {$t_base + 1}] [expr {$t_base + 4}]
+    bar $name y$side [expr {$t_base + 6}] [expr {$t_base + 9}] {*}[outward $sign 76.7]
+    gate_bar $name top bnc
+
+    set name mo$side
+    set out [expr {$side == 1 ? "aon" : "aop"}]
+    mos $name nfet_01v8 24 2 8 [expr {$sign * 64.7}] [expr {$t_base + 12}] \
+        top [alternate 8 vss $out] [repeat 8 y$side]
+    tie $name vss
+    bar $name $out [expr {$t_base + 14}] [expr {$t_base + 18}]
+    gate_bar $name top y$side {*}[outward $sign 76.7]
+}
+
+# ROW N
+# Sink pair fingers AABBBBAA: two drain strips each, and both bars run the full width.
+mos ms nfet_01v8 22.5 10 8 0 [expr {$n_base + 11.25}] top {vss z1 vss z2 vss z2 vss z1 vss} [repeat 8 bns]
+tie ms vss
+bar ms z1 [expr {$n_base + 13}] [expr {$n_base + 16}] -45.5 45.5
+bar ms z2 [expr {$n_base + 6.5}] [expr {$n_base + 9.5}] -45.5 45.5
+gate_bar ms top bns
+
+# bias, from the left edge inward
+set cursor -149.0
+mos mb10 nfet_01v8 1 2 1 [next 1 2 0] [expr {$n_base + 0.5}] top {vss bnc} bnc
+tie mb10 vss
+bar mb10 bnc [expr {$n_base + 0.2}] [expr {$n_base + 0.8}]
+gate_bar mb10 top bnc {} -145.5
+
+mos mb8 nfet_01v8 18 10 1 [next 1 10] [expr {$n_base + 9}] top {vss bns} bns
+tie mb8 vss
+bar mb8 bns [expr {$n_base + 8}] [expr {$n_base + 11}]
+gate_bar mb8 top bns {} -132.6
+
+mos mb13 nfet_01v8_lvt 10 1 4 [next 4 1] [expr {$n_base + 5}] top [alternate 4 btd bt] [repeat 4 vcm]
+bar mb13 btd [expr {$n_base + 1}] [expr {$n_base + 4}]
+bar mb13 bt [expr {$n_base + 6}] [expr {$n_base + 9}] {} [expr {$load_x + 2.69}]  ;# to the bt vertical
+gate_bar mb13 top vcm
+
+# mb12 mirrors the tail MT, so its fingers share MT's width bin (7 um and up)
+mos mb12 nfet_01v8 8 1 2 [next 8 1] [expr {$n_base + 4}] top [alternate 2 vss btd] [repeat 2 bt]
+tie mb12 vss
+bar mb12 btd [expr {$n_base + 0.5}] [expr {$n_base + 1.5}]
+gate_bar mb12 top bt
+
+foreach {name nf drain gate} {mb1 5 bp ib mb3 4 bpc ib mb0 4 ib ib mb5 4 bp2 ib} {
+    mos $name nfet_01v8 2 1 $nf [next $nf 1] [expr {$n_base + 1}] \
+        top [alternate $nf vss $drain] [repeat $nf $gate]
+    tie $name vss
+    bar $name $drain [expr {$n_base + 0.5}] [expr {$n_base + 1.5}]
+    gate_bar $name top $gate
+}
+rect metal2 [strip_x mb13 4] [expr {$n_base + 1}] [strip_x mb12 1] [expr {$n_base + 1.5}]
+lassign [pad_row mb1 top] y1 y2
+rect metal2 [gate_x mb1 0] $y1 [gate_x mb5 3] $y2
+
+# common-mode loop, from the sink pair outward
+set cursor 42.0
+foreach name {mqt1 mqt2} net {cmt1 cmt2} {
+    mos $name nfet_01v8 2 1 8 [next 8 1 1.5] [expr {$n_base + 1}] top [alternate 8 vss $net] [repeat 8 ib]
+    tie $name vss
+    gate_bar $name top ib
+}
+bar mqt1 cmt1 [expr {$n_base + 0.5}] [expr {$n_base + 1.5}] {} 54.8
+bar mqt2 cmt2 [expr {$n_base + 0.5}] [expr {$n_base + 1.5}] {} 68.8
+lassign [pad_row mqt1 top] y1 y2
+rect metal2 [gate_x mqt1 0] $y1 [gate_x mqt2 7] $y2
+
+mos mq1 nfet_01v8_lvt 10 0.5 4 [next 4 0.5 1.5] [expr {$n_base + 5}] \
+    top [alternate 4 cmt1 vdd] [repeat 4 vsense]
+mos mq2 nfet_01v8_lvt 10 0.5 4 [next 4 0.5] [expr {$n_base + 5}] top [alternate 4 cmt2 cmp] [repeat 4 vcm]
+mos mq7 nfet_01v8_lvt 10 1 8 [next 8 1] [expr {$n_base + 5}] top [alternate 8 cmd cmo] [repeat 8 vcm]
+bar mq1 cmt1 [expr {$n_base + 1}] [expr {$n_base + 4}]
+bar mq1 vdd [expr {$n_base + 6}] [expr {$n_base + 9}] 69.9
+bar mq2 cmt2 [expr {$n_base + 1}] [expr {$n_base + 4}] {} 81.95
+bar mq2 cmp [expr {$n_base + 6}] [expr {$n_base + 9}]
+bar mq7 cmd [expr {$n_base + 1}] [expr {$n_base + 4}] {} 98
+bar mq7 cmo [expr {$n_base + 6}] [expr {$n_base + 9}] {} 112.8
+gate_bar mq1 top vsense
+gate_bar mq2 top vcm {} [gate_x mq7 0]
+gate_bar mq7 top vcm
+
+# mq6 mirrors MKT, so its fingers share MKT's width bin (7 um and up)
+mos mq6 nfet_01v8 7.62 1 5 [next 6 1 1.5] [expr {$n_base + 3.81}] top [alternate 5 vss cmd] [repeat 5 cmo]
+tie mq6 vss
+bar mq6 cmd [expr {$n_base + 2}] [expr {$n_base + 4.5}]
+rect metal2 97.5 [expr {$n_base + 2}] [strip_x mq6 1] [expr {$n_base + 4}]
+gate_bar mq6 top cmo
+
+# chop buffer, aligned under its pfets
+foreach name {mi1 mi3} x {118.5 122.2} drain {chb chd} gate {chop chb} {
+    mos $name nfet_01v8 1 0.15 1 $x [expr {$n_base + 0.5}] top [list vss $drain] $gate
+    tie $name vss
+}
+bar mi1 chb [expr {$n_base + 0.2}] [expr {$n_base + 0.8}] {} 120.6
+gate_bar mi1 top chop 116.7
+bar mi3 chd [expr {$n_base + 0.2}] [expr {$n_base + 0.8}]
+gate_bar mi3 top chb 120.0
+
+# Output chopper: two instances starting on outn and on outp, so each output gets three strips and
+# each input two. Fingers alternate chd and chb, which the short gates contact on alternate sides.
+set chopper(a) {outn aop outp aon outn}
+set chopper(b) {outp aon outn aop outp}
+foreach half {a b} x {126.8 131.39} {
+    mos msn_$half nfet_01v8_lvt 15 0.15 4 $x [expr {$rail_n + 0.67 + 7.5}] \
+        both $chopper($half) {chd chb chd chb}
+}
+set y [bottom msn_a]
+foreach net {aon aop outn outp} {
+    foreach half {a b} { bar msn_$half $net [expr {$y + 1}] [expr {$y + 3}] 125.6 133.3 }
+    set y [expr {$y + 3.5}]
+}
+foreach half {a b} {
+    gate_bar msn_$half bottom chd 122.0 133.3
+    gate_bar msn_$half top chb 120.0 133.3
+}
+rect metal2 [expr {[strip_x mi3 1] - 0.2}] [lindex [pad_row msn_a bottom] 0] [expr {[strip_x mi3 1] + 0.2}] \
+    [expr {$n_base + 0.8}]
+
+# ROW P
+# Fold sources in eight units ABBA ABBA about the emitter resistors, cascodes and loads outward.
+set units {-58.94 A -44.06 B -29.18 B -14.3 A 14.3 A 29.18 B 44.06 B 58.94 A}
+set index 0
+foreach {x side} $units {
+    set k [expr {$side eq "A" ? 1 : 2}]
+    set name mf[incr index]
+    mos $name pfet_01v8_lvt 30 2 6 $x [expr {$p_base - 15}] bottom [alternate 6 rx$k x$k] [repeat 6 bp]
+    bar $name rx$k [expr {$rail_p - 7.45 + ($k - 1) * 1.15}] [expr {$rail_p - 6.6 + ($k - 1) * 1.15}]
+    bar $name x$k [expr {$rail_p - 11.5 - ($k - 1) * 4}] [expr {$rail_p - 8.5 - ($k - 1) * 4}]
+    gate_bar $name bottom bp
+}
+foreach k {1 2} {
+    rect metal2 -59 [expr {$rail_p - 7.45 + ($k - 1) * 1.15}] 59 [expr {$rail_p - 6.6 + ($k - 1) * 1.15}]
+}
+lassign [pad_row mf1 bottom] y1 y2
+rect metal2 -59 $y1 59 $y2
+
+foreach sign {-1 1} k {1 2} {
+    set out [expr {$k == 1 ? "aon" : "aop"}]
+    set name mc$k
+    mos $name pfet_01v8_lvt 30 2 8 [expr {$sign * 76.11}] [expr {$p_base - 15}] \
+        bottom [alternate 8 x$k y$k] [repeat 8 bpc]
+    bar $name x$k [expr {$rail_p - 11.5 - ($k - 1) * 4}] [expr {$rail_p - 8.5 - ($k - 1) * 4}] -67 67
+    bar $name y$k [expr {$rail_p - 19.5}] [expr {$rail_p - 16.5}]
+    gate_bar $name bottom bpc
+
+    set name ml$k
+    mos $name pfet_01v8_lvt 26 2 8 [expr {$sign * 97.6}] [expr {$p_base - 13}] \
+        bottom [alternate 8 vdd $out] [repeat 8 bp2]
+    tie $name vdd
+    bar $name $out [expr {$rail_p - 24.5}] [expr {$rail_p - 21.5}] {*}[inward $sign 65.8]
+    gate_bar $name bottom bp2
+}
+
+# emitter resistors with a dummy at each end, all tops on vdd
+set re [generate res_high_po_1p41 w 2 l 2.9 nx 4 n_guard 1 viagt 100 viagb 100]
+set re_y [expr {$rail_p - 4.025}]
+place $re xre 0 $re_y
+foreach x {-3.72 -1.24 1.24 3.72} {
+    rect metal1 [expr {$x - 0.95}] [expr {$re_y + 3.4}] [expr {$x + 0.95}] [expr {$re_y + 4.2}]
+}
+foreach x {-3.72 3.72} {
+    rect metal1 [expr {$x - 0.95}] [expr {$re_y - 4.2}] [expr {$x + 0.95}] [expr {$re_y - 3.4}]
+}
+via1box -1.84 [expr {$rail_p - 7.4}] -0.64 [expr {$rail_p - 6.65}]
+via1box 0.64 [expr {$rail_p - 6.25}] 1.84 [expr {$rail_p - 5.5}]
+
+# bias loads, one instance for the four bp2 mirrors
+mos mb6 pfet_01v8_lvt 8 2 8 $load_x [expr {$p_base - 4}] \
+    bottom {vdd bp2 vdd bns vdd bt vdd bnc vdd} [repeat 8 bp2]
+tie mb6 vdd
+foreach net {bp2 bns bt bnc} { bar mb6 $net [expr {$rail_p - 6}] [expr {$rail_p - 3}] }
+gate_bar mb6 bottom bp2
+
+mos mb2 pfet_01v8_lvt 12.95 2 2 -133.7 [expr {$p_base - 6.475}] bottom {rbp bp rbp} {bp bp}
+bar mb2 rbp [expr {$rail_p - 4}] [expr {$rail_p - 2}] -137.9
+bar mb2 bp [expr {$rail_p - 8}] [expr {$rail_p - 6}]
+gate_bar mb2 bottom bp
+
+mos mb4 pfet_01v8_lvt 2.6 2 1 -140.4 [expr {$p_base - 1.3}] bottom {rbpc bpc} bpc
+foreach net {rbpc bpc} { bar mb4 $net [expr {$rail_p - 2.2}] [expr {$rail_p - 1.2}] }
+gate_bar mb4 bottom bpc {} -138.8
+
+# common-mode load, ABBA
+mos mq4 pfet_01v8_lvt 8 1 4 112.5 [expr {$p_base - 4}] bottom {cmp vdd cmo vdd cmp} [repeat 4 cmp]
+tie mq4 vdd
+bar mq4 cmp [expr {$rail_p - 3.5}] [expr {$rail_p - 1.5}] 78.4
+bar mq4 cmo [expr {$rail_p - 7}] [expr {$rail_p - 5}]
+gate_bar mq4 bottom cmp 108.5
+rect metal2 108.5 [lindex [pad_row mq4 bottom] 0] 108.9 [expr {$rail_p - 1.5}]
+
+foreach name {mi2 mi4} x {118.5 122.2} drain {chb chd} gate {chop chb} {
+    mos $name pfet_01v8 2 0.15 1 $x [expr {$p_base - 1}] bottom [list vdd $drain] $gate
+    tie $name vdd
+}
+bar mi2 chb [expr {$rail_p - 2.2}] [expr {$rail_p - 1.2}] {} 120.6
+gate_bar mi2 bottom chop 116.7
+bar mi4 chd [expr {$rail_p - 2.2}] [expr {$rail_p - 1.2}] {} 124.3
+gate_bar mi4 bottom chb 120.0
+
+foreach half {a b} x {126.815 132.045} {
+    mos msp_$half pfet_01v8_lvt 15 0.35 4 $x [expr {$rail_p - 0.715 - 7.5}] \
+        both $chopper($half) {chb chd chb chd}
+}
+set y [bottom msp_a]
+foreach net {aon aop outn outp} {
+    foreach half {a b} { bar msp_$half $net [expr {$y + 0.4}] [expr {$y + 2}] 125.6 133.3 }
+    set y [expr {$y + 2.8}]
+}
+foreach half {a b} {
+    gate_bar msp_$half bottom chb 120.0 133.3
+    gate_bar msp_$half top chd 123.7 133.3
+}
+
+# PASSIVES
+# Miller capacitors either side of the input pair, the right one mirrored so both plate straps face the axis
+set cc [generate cap_mim_m3_1 w 30 l 30]
+place $cc xcc1 -50 100
+place $cc xcc2 50 100 h
+
+# nulling resistors, body on the substrate
+set rz [generate res_high_po_1p41 w 1.1 l 0.51 guard 0]
+place $rz xrz1 -71.5 104
+place $rz xrz2 71.5 104
+
+# sense capacitors, mirrored so the top plates open to the right
+set cs [generate cap_mim_m3_1 w 16 l 16]
+place $cs xcs1 100 82 h
+place $cs xcs2 100 100 h
+
+set rq [generate res_high_po_0p35 l 13 viagb 100]
+place $rq xrq 85 52
+
+# Sense resistors: five series units each, ABBAABBAAB between dummies. Units of 100.16 um give
+# 500.8 um against 500.81 in the schematic; a length that splits exactly would need 61 units.
+set rs [generate res_high_po_0p35 l 100.16 nx 12 viagb 100 viagt 100]
+set rs_x 141.5
+set rs_y 55.44
+place $rs xrs $rs_x $rs_y
+
+# bias resistors on the left edge
+set rb2 [generate res_high_po_1p41 w 2 l 94.5 viagb 100]
+place $rb2 xrb2 -152.0 90.3
+set rb4 [generate res_high_po_0p35 l 15 viagb 100]
+place $rb4 xrb4 -147.5 120.0
+
+# RAILS
+foreach {y1 y2} [list 0 $rail_n [expr {$rail_t - 2.5}] $rail_t $rail_p [expr {$rail_p + 2.5}]] {
+    rect metal1 $left $y1 135.5 $y2
+    rect metal2 $left $y1 135.5 $y2
+    for {set x [expr {$left + 1}]} {$x < 134} {set x [expr {$x + 12}]} {
+        rect via1 $x [expr {$y1 + 0.3}] [expr {$x + 1}] [expr {$y2 - 0.3}]
+    }
+}
+rect metal1 133.8 0 $right 2.7
+rect nwell -143 [expr {$rail_p - 32.5}] 134.6 [expr {$rail_p + 0.5}]
+
+# vss between the rails and to the input pair guard ring
+rect metal1 [expr {$left + 0.5}] $rail_n [expr {$left + 2.5}] [expr {$rail_t - 2.5}]
+foreach x {-61.0 109.0 133.8} {
+    rect metal1 $x $rail_n [expr {$x + 1.6}] [expr {$rail_t - 2.5}]
+}
+foreach sign {-1 1} {
+    rect metal1 [expr {$sign * 28.6}] $rail_t [expr {$sign * 30.0}] [expr {[bottom pair_lower] - 0.67}]
+}
+
+# CORE ROUTES
+# fold nodes, tail and inputs; both halves get the same length of metal3
+foreach sign {-1 1} k {1 2} {
+    set lower [expr {$pair_y + ($k == 1 ? 7.5 : -7.5)}]
+    set fold [expr {$rail_p - ($k == 1 ? 10 : 14)}]
+    set x [expr {$sign * 20}]
+    rect metal3 [expr {$x - 1}] [expr {$pair_y - 10}] [expr {$x + 1}] [expr {$rail_p - 8.5}]
+    foreach y [list $lower [expr {$lower + 26.57}]] { tap $x $y 2.0 4.8 }
+    tap $x $fold 2.0 2.8
+
+    set x [expr {$sign * 10}]
+    rect metal3 [expr {$x - 1}] [expr {$t_base + 8}] [expr {$x + 1}] [expr {$pair_y + 29.07}]
+    foreach y [list [expr {$t_base + 10}] $pair_y [expr {$pair_y + 26.57}]] { tap $x $y 2.0 3.8 }
+}
+set end [expr {[lindex [pad_row pair_upper top] 1] + 0.3}]
+foreach x {-32.6 32.6} side {top bottom} {
+    set y1 [gate_y pair_lower $side]
+    set y2 [gate_y pair_upper $side]
+    vline $x 0 $end [list $y1 $y2] 0.8
+}
+
+# cascode, sink and output nodes, mirrored
+foreach sign {-1 1} k {1 2} {
+    set out [expr {$k == 1 ? "aon" : "aop"}]
+    vline [expr {$sign * 45}] [expr {$n_base + 6.5}] [expr {$t_base + 4}] \
+        [list [expr {$n_base + 14.5 - ($k - 1) * 6.5}] [expr {$t_base + 2.5}]] 1.0
+    set gate_y [gate_y mo$k top]
+    vline [expr {$sign * 76}] [expr {$t_base + 6}] [expr {$rail_p - 16.5}] \
+        [list [expr {$t_base + 7.5}] $gate_y 105.2 [expr {$rail_p - 18}]] 0.8
+    vline [expr {$sign * 66.4}] [expr {$t_base + 14}] [expr {$rail_p - 21.5}] \
+        [list [expr {$t_base + 16}] $c2($out) [expr {$rail_p - 23}]] 1.2
+
+    # nulling resistor between the cascode node and the capacitor top plate
+    set x [expr {$sign * 71.5}]
+    pad_via $x 104.9 105.5
+    rect metal2 $x 104.9 [expr {$sign * 76}] 105.5
+    pad_via $x 102.4 103.0
+    via2 [expr {$x - 0.4}] 102.3 [expr {$x + 0.4}] 103.1
+    via3 [expr {$x - 0.4}] 102.3 [expr {$x + 0.4}] 103.1
+    rect metal4 $x 102.3 [expr {$sign * 65.3}] 103.1
+}
+
+# BIAS ROUTES
+# verticals from the bias loads in row P to the channels and the bias mirrors in row N
+set stub [expr {$rail_p - 4.5}]
+set gate_y [gate_y mb6 bottom]
+vline [strip_x mb6 1] $c1(bp2) [expr {$stub + 1.5}] [list $c1(bp2) $c3(bp2) $gate_y $stub]
+vline [strip_x mb6 3] $c1(bns) [expr {$stub + 1.5}] [list $c1(bns) $stub]
+vline [strip_x mb6 5] [expr {$n_base + 2.2}] [expr {$stub + 1.5}] \
+    [list [expr {$n_base + 2.34}] [expr {$n_base + 7.5}] $c2(bt) $stub]
+vline [strip_x mb6 7] $c1(bnc) [expr {$stub + 1.5}] [list $c1(bnc) $c2(bnc) $stub]
+
+set gate_y [gate_y mb2 bottom]
+vline -133.7 $c1(bp) [expr {$rail_p - 6}] [list $c1(bp) $c3(bp) $gate_y [expr {$rail_p - 7}]]
+set gate_y [gate_y mb4 bottom]
+vline [strip_x mb4 1] $c1(bpc) [expr {$rail_p - 1.2}] [list $c1(bpc) $c3(bpc) $gate_y [expr {$rail_p - 1.7}]]
+
+# bias resistors
+pad_via -152.0 138.2 138.8
+rect metal2 -152.0 138.2 -137.6 138.8
+vline -137.6 138.2 [expr {$rail_p - 2}] [list 138.5 [expr {$rail_p - 3}]]
+pad_via -147.5 128.5 129.1
+rect metal2 -147.5 128.5 [strip_x mb4 0] 129.1
+vline [strip_x mb4 0] 128.5 [expr {$rail_p - 1.2}] [list 128.8 [expr {$rail_p - 1.7}]]
+pad_via -152.0 41.5 42.1
+rect metal2 -155.8 41.5 -152.0 42.1
+pad_via -147.5 111.0 111.6
+rect metal2 -155.8 111.0 -147.5 111.6
+vline -155.5 41.5 [expr {$rail_p + 2.5}] [list 41.8 111.3 [expr {$rail_p + 1.25}]] 1.0
+rect metal1 -153.0 [expr {$rail_t - 0.2}] -151.0 40.45
+rect metal1 -148.0 [expr {$rail_t - 0.2}] -147.0 109.9
+
+# stubs from channel C1 to row N
+set gate_n [expr {$n_base + 2.34}]          ;# gate contact row of the w = 2 mirrors
+vline [strip_x mb8 1] [expr {$n_base + 8}] $c1(bns) [list $c1(bns) [gate_y mb8 top] [expr {$n_base + 9.5}]]
+vline [strip_x mb10 1] [expr {$n_base + 0.2}] $c1(bnc) \
+    [list $c1(bnc) [expr {$n_base + 1.34}] [expr {$n_base + 0.5}]]
+vline -105.5 [expr {$n_base + 0.5}] $c1(bp) [list $c1(bp) [expr {$n_base + 1.0}]]
+vline [attr mb3 x] [expr {$n_base + 0.5}] $c1(bpc) [list $c1(bpc) [expr {$n_base + 1.0}]]
+vline [attr mb5 x] [expr {$n_base + 0.5}] $c1(bp2) [list $c1(bp2) [expr {$n_base + 1.0}]]
+vline [attr mb0 x] [expr {$n_base + 0.5}] $c1(ib) [list $c1(ib) $gate_n [expr {$n_base + 1.0}]]
+vline -129.4 [expr {$n_base + 10.2}] $c1(vcm) [list $c1(vcm) [expr {$n_base + 10.34}]]
+vline -35 [expr {[lindex [pad_row ms top] 0]}] $c1(bns) [list $c1(bns) [gate_y ms top]]
+
+# channel C1
+track $c1(ib) $left 50.3
+track $c1(vcm) $left 77.6
+track $c1(bns) [expr {[strip_x mb8 1] - 0.3}] -34.7
+track $c1(bnc) [expr {[strip_x mb10 1] - 0.3}] [expr {[strip_x mb6 7] + 0.3}]
+track $c1(bp) -134.0 -105.2
+track $c1(bpc) [expr {[strip_x mb4 1] - 0.3}] [expr {[attr mb3 x] + 0.3}]
+track $c1(bp2) [expr {[strip_x mb6 1] - 0.3}] [expr {[attr mb5 x] + 0.3}]
+
+# channel C2, gates of row T
+track $c2(bt) [expr {[strip_x mb6 5] - 0.3}] 1.0
+rect metal2 -1.0 [lindex [pad_row mt top] 0] 1.0 $c2(bt)
+track $c2(bnc) [expr {[strip_x mb6 7] - 0.3}] 43.5
+track $c2(cmc) $left 24.1
+foreach sign {-1 1} {
+    vline [expr {$sign * 43.2}] [lindex [pad_row mc3 top] 0] $c2(bnc) \
+        [list $c2(bnc) [gate_y mc3 top]]
+    vline [expr {$sign * 23.81}] [lindex [pad_row mkt1 top] 0] $c2(cmc) \
+        [list $c2(cmc) [gate_y mkt1 top]]
+}
+track $c2(aon) -67.0 $right
+track $c2(aop) -67.0 $right
+
+# channel C3, gates of row P
+track $c3(bp) -134.0 50.3
+track $c3(bpc) [expr {[strip_x mb4 1] - 0.3}] 80.3
+track $c3(bp2) [expr {[strip_x mb6 1] - 0.3}] 100.3
+set gate_y [gate_y mf1 bottom]
+set load_y [gate_y ml1 bottom]
+foreach sign {-1 1} {
+    vline [expr {$sign * 50}] $c3(bp) [expr {$gate_y + 0.3}] [list $c3(bp) $gate_y]
+    vline [expr {$sign * 80}] $c3(bpc) [expr {$gate_y + 0.3}] [list $c3(bpc) $gate_y]
+    vline [expr {$sign * 100}] $c3(bp2) [expr {$load_y + 0.3}] [list $c3(bp2) $load_y]
+}
+
+# COMMON-MODE ROUTES
+vline 54.5 [expr {$n_base + 0.5}] $c1(cmt1) [list [expr {$n_base + 1.0}] $c1(cmt1)]
+vline 71.3 [expr {$n_base + 1}] $c1(cmt1) [list [expr {$n_base + 2.5}] $c1(cmt1)]
+vline 68.5 [expr {$n_base + 0.5}] $c1(cmt2) [list [expr {$n_base + 1.0}] $c1(cmt2)]
+vline 81.64 [expr {$n_base + 1}] $c1(cmt2) [list [expr {$n_base + 2.5}] $c1(cmt2)]
+track $c1(cmt1) 54.2 84.3
+track $c1(cmt2) 68.2 86.8
+vline 50.0 $gate_n $c1(ib) [list $c1(ib) $gate_n]
+vline 77.3 [expr {$n_base + 10.2}] $c1(vcm) [list $c1(vcm) [expr {$n_base + 10.34}]]
+
+# tail resistor between the two tails
+pad_via 85 44.2 44.8
+rect metal2 83.7 44.2 85.0 44.8
+vline 84.0 $c1(cmt1) 44.8 [list $c1(cmt1) 44.5]
+pad_via 85 59.2 59.8
+rect metal2 85.0 59.2 86.8 59.8
+vline 86.5 $c1(cmt2) 59.8 [list $c1(cmt2) 59.5]
+rect metal1 84.0 [expr {$rail_t - 0.2}] 86.0 42.9
+
+# vdd to the sense follower drain, cmp and cmo to the load
+vline 70.2 [expr {$n_base + 6}] [expr {$rail_p + 2.5}] [list [expr {$n_base + 7.5}] [expr {$rail_p + 1.25}]]
+vline 78.7 [expr {$n_base + 6}] [expr {$rail_p - 1.5}] [list [expr {$n_base + 7.5}] [expr {$rail_p - 2.5}]]
+vline 112.5 [expr {$n_base + 6}] [expr {$rail_p - 5}] [list [expr {$n_base + 7.5}] 120.0 [expr {$rail_p - 6}]]
+
+# sense node: resistor string, both capacitor bottom plates, follower gate
+vline 73.5 [expr {$n_base + 10.2}] 84.6 [list [expr {$n_base + 10.34}] 84.3]
+rect metal2 73.2 84.0 92.55 84.6
+via2 91.75 84.0 92.55 84.6
+rect metal3 91.07 90.0 108.93 92.0
+via2 91.75 106.35 92.55 106.85
+
+# capacitor top plates from the output verticals
+foreach {net x y} {aop 130.2 82 aon 126.0 100} {
+    via3 [expr {$x - 0.3}] [expr {$y - 0.4}] [expr {$x + 0.3}] [expr {$y + 0.4}]
+    rect metal4 108.0 [expr {$y - 0.4}] [expr {$x + 0.3}] [expr {$y + 0.4}]
+}
+
+# SENSE RESISTORS
+# Units 1, 4, 5, 8, 9 carry RS1 from aop, units 2, 3, 6, 7, 10 carry RS2 from aon; both end on vsense.
+proc unit_x {i} { global rs_x; expr {$rs_x + ($i - 5.5) * 0.83} }
+set rs_low [expr {$rs_y - 52.13}]
+set rs_high [expr {$rs_y + 52.13}]
+foreach i {0 11} {
+    rect metal1 [expr {[unit_x $i] - 0.125}] \
+        [expr {$rs_low - 0.8}] [expr {[unit_x $i] + 0.125}] [expr {$rs_low + 0.3}]
+    rect metal1 [expr {[unit_x $i] - 0.125}] \
+        [expr {$rs_high - 0.3}] [expr {[unit_x $i] + 0.125}] [expr {$rs_high + 0.8}]
+}
+foreach {a b} {2 3 6 7 9 10} {
+    rect metal1 [expr {[unit_x $a] - 0.125}] [expr {$rs_high - 0.55}] [expr {[unit_x $b] + 0.125}] $rs_high
+}
+foreach {a b} {4 5 8 9} {
+    rect metal1 [expr {[unit_x $a] - 0.125}] $rs_low [expr {[unit_x $b] + 0.125}] [expr {$rs_low + 0.55}]
+}
+foreach {a b} {1 4 5 8} {
+    set y [expr {$rs_high - 2.0}]
+    foreach i [list $a $b] { pad_via [unit_x $i] $y [expr {$y + 0.6}] }
+    rect metal2 [unit_x $a] $y [unit_x $b] [expr {$y + 0.6}]
+}
+foreach {a b} {3 6 7 10} {
+    set y [expr {$rs_low + 1.45}]
+    foreach i [list $a $b] { pad_via [unit_x $i] $y [expr {$y + 0.6}] }
+    rect metal2 [unit_x $a] $y [unit_x $b] [expr {$y + 0.6}]
+}
+set y [expr {$rs_low + 0.65}]
+pad_via [unit_x 2] $y [expr {$y + 0.5}]
+rect metal2 133.0 $y [unit_x 2] [expr {$y + 0.5}]
+set y [expr {$rs_low + 1.45}]
+pad_via [unit_x 1] $y [expr {$y + 0.6}]
+rect metal2 [expr {[unit_x 1] - 0.2}] $y [expr {[unit_x 1] + 0.2}] [expr {$n_base + 6.8}]
+rect metal2 133.0 [expr {$n_base + 5.3}] [expr {[unit_x 1] + 0.2}] [expr {$n_base + 6.8}]
+set y [expr {$rs_high - 1.2}]
+pad_via [unit_x 9] $y [expr {$y + 0.5}]
+rect metal2 91.75 $y [unit_x 9] [expr {$y + 0.5}]
+
+# OUTPUT CHOPPER
+set y [bottom msn_a]
+set z [bottom msp_a]
+# The outputs run between the two inputs so each sees one input and the other output.
+foreach net {aon aop outn outp} x {126.0 130.2 128.8 127.4} exit [list $c2(aon) $c2(aop) 113.4 112.0] {
+    set taps [list [expr {$y + 2}] [expr {$z + 1.2}] $exit]
+    vline $x [expr {$y + 1}] [expr {$z + 2}] $taps
+    set y [expr {$y + 3.5}]
+    set z [expr {$z + 2.8}]
+}
+vline 120.3 [expr {$n_base + 0.2}] [expr {$rail_p - 1.2}] \
+    [list [expr {$n_base + 0.5}] [expr {$n_base + 1.34}] \
+    [gate_y msn_a top] [gate_y msp_a bottom] \
+    [gate_y mi4 bottom] [expr {$rail_p - 1.7}]]
+vline 124.0 [lindex [pad_row msn_a bottom] 0] [lindex [pad_row msp_a top] 1] [list \
+    [gate_y msn_a bottom] [expr {$rail_p - 1.7}] [gate_y msp_a top]]
+vline 117.0 [expr {$n_base + 1.15}] [expr {[lindex [pad_row mi2 bottom] 1]}] \
+    [list [expr {$n_base + 1.34}] 115.0 [gate_y mi2 bottom]]
+
+# PORTS
+pin vdd 1 metal2 $left $rail_p [expr {$left + 1}] [expr {$rail_p + 2.5}]
+pin vss 2 metal2 $left 0 [expr {$left + 1}] $rail_n
+pin ib 3 metal2 $left [expr {$c1(ib) - 0.4}] [expr {$left + 1}] [expr {$c1(ib) + 0.4}]
+pin vcm 4 metal2 $left [expr {$c1(vcm) - 0.4}] [expr {$left + 1}] [expr {$c1(vcm) + 0.4}]
+pin inp 5 metal3 -33.0 0 -32.2 0.8
+pin inn 6 metal3 32.2 0 33.0 0.8
+pin aop 7 metal2 [expr {$right - 1}] [expr {$c2(aop) - 0.4}] $right [expr {$c2(aop) + 0.4}]
+pin aon 8 metal2 [expr {$right - 1}] [expr {$c2(aon) - 0.4}] $right [expr {$c2(aon) + 0.4}]
+track 120.0 112.2 $right
+pin cmo 9 metal2 [expr {$right - 1}] 119.6 $right 120.4
+pin cmc 10 metal2 $left [expr {$c2(cmc) - 0.4}] [expr {$left + 1}] [expr {$c2(cmc) + 0.4}]
+track 115.0 116.7 $right
+pin chop 11 metal2 [expr {$right - 1}] 114.6 $right 115.4
+track 112.0 127.1 $right
+pin outp 12 metal2 [expr {$right - 1}] 111.6 $right 112.4
+track 113.4 128.5 $right
+pin outn 13 metal2 [expr {$right - 1}] 113.0 $right 113.8
+
+# SAVE
+set children {}
+foreach {key name} [array get made] { lappend children $name }
+writeall force $cell {*}$children
+gds write $cell.gds
+quit -noprompt

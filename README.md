@@ -23,56 +23,76 @@ four phases of 25 us, and the output chopper demodulates the Hall signal. Two ra
 
 ## Results
 
-The figures below come from one `signoff run signoff/ladvane.toml` of this tree, whose verdict is
-SIGNOFF OPEN because the parts listed in `signoff/pending` are not built yet. Every figure is a
-schematic simulation: the xschem leaf cells with their estimated wire loads and junction areas,
-the kit's models and the plate model. The readout core is not drawn yet, so the rows that the
-specification judges on the extracted core are still schematic figures. Each value is the worst
-over the corners tt, slow_cold and fast_hot, or the 3-sigma of 30 fixed-seed mismatch samples at
+The figures below come from one `signoff run signoff/ladvane.toml` and one
+`signoff run signoff/readout_core.toml` of this tree. The channel's verdict is SIGNOFF FAIL
+until the rows and parts in `signoff/pending` are done; CI passes because every failing item is
+listed there. In the channel benches the drawn leaves (preamp, spin_matrix, rfb) are their
+extracted netlists: Magic's capacitance-only extraction with each device's parallel fingers
+joined by scripts/merge_fingers.py. The bias generator, both bias amplifiers, gap_hold and the
+offset servo are xschem schematics with estimated wire loads and junction areas. Each value is
+the worst over tt, slow_cold and fast_hot, or the 3-sigma of 30 fixed-seed mismatch samples at
 tt where the row says so. Noise is a .noise estimate of one static phase, because ngspice has no
 periodic noise analysis.
 
+| Figure | Limit | Worst value | At | Views |
+|---|---|---|---|---|
+| Residual offset, 25 mT range, +/-10 mT raw offset | at most 10 uT | 0.68 uT | slow_cold | extracted core |
+| Residual offset, 5 mT range, +/-10 mT raw offset | at most 10 uT | 0.12 uT | tt | extracted core |
+| Residual offset 3-sigma, 25 mT range, 30 samples | at most 30 uT | 162 uT (missed, pending) | tt | extracted core |
+| Residual offset 3-sigma, 5 mT range, 30 samples | at most 30 uT | 162 uT (missed, pending) | tt | extracted core |
+| DC input impedance, 5 mT range, servo off | at most 5 ohm | 0.67 ohm | slow_cold | extracted core |
+| Settling error 12.5 us after a phase change, 25 mT range | at most 0.1 % | 0.0039 % | slow_cold | extracted core |
+| Settling error 12.5 us after a phase change, 5 mT range | at most 0.1 % | 0.018 % | fast_hot | extracted core |
+| Phase margin, high-side bias amplifier | at least 55 deg | 81.7 deg | fast_hot | extracted core |
+| Phase margin, low-side bias amplifier | at least 55 deg | 84.5 deg | tt | extracted core |
+| Phase margin, pre-amplifier, worse range | at least 55 deg | 73.5 deg | fast_hot | extracted core |
+| Phase margin, pre-amplifier loop of the core alone | at least 55 deg | 76.5 deg | fast_hot | signoff's extraction |
+| Phase margin, output common-mode loop | at least 55 deg | 70.1 deg | fast_hot | extracted core |
+| Phase margin, offset servo loop | at least 55 deg | 90.0 deg | fast_hot | extracted core |
+| Bias start-up from the supply crossing 1.62 V, 10 us and 1 ms ramps | at most 20 us | 0 us (started below 1.62 V) | every corner | schematic |
+| Noise floor in the chopped band (.noise estimate) | at most 200 nT/rtHz (stretch 100) | 88.3 nT/rtHz | tt | extracted core |
+| Supply power with the plate | at most 15 mW | 7.77 mW | tt | extracted core |
+| Transimpedance error against 2 x Rfb x Isc, worse range | at most 3 % | 0.15 % | tt | extracted core |
+| Transimpedance error at every corner | at most 25 % | 10.8 % | slow_cold | extracted core |
+
+The project adds rows for cases of the design reviews that the locked table does not name:
+
 | Figure | Limit | Worst value | At |
 |---|---|---|---|
-| Residual offset, 25 mT range, 10 mT raw offset | at most 10 uT | 0.37 uT | fast_hot |
-| Residual offset, 5 mT range, 10 mT raw offset | at most 10 uT | 0.17 uT | fast_hot |
-| Residual offset 3-sigma, 25 mT range, 30 samples | at most 30 uT | 0.53 uT | tt |
-| Residual offset 3-sigma, 5 mT range, 30 samples | at most 30 uT | 0.17 uT | tt |
-| DC input impedance, 5 mT range, servo off | at most 5 ohm | 1.10 ohm | fast_hot |
-| Settling error 12.5 us after a phase change, 25 mT range | at most 0.1 % | 0.014 % | slow_cold |
-| Settling error 12.5 us after a phase change, 5 mT range | at most 0.1 % | 0.023 % | slow_cold |
-| Phase margin, high-side bias amplifier | at least 55 deg | 71.9 deg | fast_hot |
-| Phase margin, low-side bias amplifier | at least 55 deg | 82.1 deg | tt |
-| Phase margin, pre-amplifier, worse range | at least 55 deg | 81.8 deg | fast_hot |
-| Phase margin, output common-mode loop | at least 55 deg | 68.3 deg | fast_hot |
-| Phase margin, offset servo loop | at least 55 deg | 90.0 deg | tt |
-| Bias start-up after the supply ramp | at most 20 us | 0 us | every corner |
-| Noise floor in the chopped band (.noise estimate) | at most 200 nT/rtHz (stretch 100) | 103 nT/rtHz | tt |
-| Supply power with the plate | at most 15 mW | 7.69 mW | tt |
-| Transimpedance error against 2 x Rfb x Isc, worse range | at most 3 % | 0.22 % | tt |
-| Transimpedance error at every corner | at most 25 % | 11.0 % | slow_cold |
+| Gate-side switch at 0.8 V | at most 300 ohm (100 ohm at tt) | 272 ohm (50 ohm at tt) | slow_cold |
+| Feedback-side switch at 0.8 V | at most 150 ohm | 134 ohm | slow_cold |
+| Range switch near 0.8 V | at most 500 ohm | 314 ohm | slow_cold |
+| Amplifier outputs at full scale, valid windows | 0.3 V to 1.3 V | 0.435 V to 1.269 V | slow_cold |
+| Bias-terminal reacquisition 2 us after a phase change (static Kelvin error 0.33 mV beside it) | at most 1 mV | 0.026 mV | slow_cold |
+| Offset-servo loop crossover, 5 mT range | at most 5 Hz | 2.6 Hz | fast_hot |
+| Offset-servo span, smaller direction | at least 7.8 uA | 12.9 uA | slow_cold |
+| Offset-servo device margin Vds - Vdsat | at least 50 mV | 106 mV | fast_hot |
+| 0.1 % settling time, 5 mT range | at most 9 us | 5.2 us | slow_cold |
+| 0.1 % settling time, 25 mT range | at most 9 us | 1.9 us | slow_cold |
+| Plate terminals through every gap | 0.25 V to 1.35 V | 0.276 V to 1.302 V | slow_cold, fast_hot |
 
-The project adds rows for cases of the design review that the locked table does not name:
+The drawn core (`signoff run signoff/readout_core.toml`) passes DRC in KLayout and Magic with
+zero errors, matches LVS for all three leaves, and its planted layout fault (a feedback unit
+wired into the other chain) fails LVS. Areas: preamp 52,020 um2, spin_matrix 2,876 um2, rfb
+3,998 um2. A picture of the three leaves is in doc/drawn_core.png (`make png`).
 
-| Figure | Limit | Worst value | At |
-|---|---|---|---|
-| Gate-side switch at 0.8 V | at most 300 ohm (100 ohm at tt) | 275 ohm (53 ohm at tt) | slow_cold |
-| Feedback-side switch at 0.8 V | at most 150 ohm | 136 ohm | slow_cold |
-| Range switch near 0.8 V | at most 500 ohm | 476 ohm | slow_cold |
-| Amplifier outputs at full scale, valid windows | 0.3 V to 1.3 V | 0.543 V to 1.011 V | slow_cold |
-| Bias-terminal error 2 us after a phase change | at most 1 mV | 0.52 mV | slow_cold |
-| Offset-servo loop crossover, 5 mT range | at most 5 Hz | 1.37 Hz | fast_hot |
+Crossed corners (fast and hot at 1.62 V, slow and hot, slow and cold with low passives, fast and
+cold at 1.98 V, and the skewed processes at 1.62 V) run outside CI with `make crossings`; the
+results are in doc/design_notes.md.
 
-Not built yet: the drawn and extracted readout core, the sequencer and its flow, the real-number
-model and its agreement row, the field sweep with the nonlinearity row, and the datasheet.
+Not built yet: the sequencer and its flow, the real-number model and its agreement row, the
+field sweep with the nonlinearity row, and the datasheet.
 
 ## Use
 
-    make          # netlists every leaf cell, compiles the plate model, simulates the channel at tt
-    make test     # pytest, then `signoff run` on every configuration in signoff/, then the open items
+    make            # netlists, plate model, layouts and their extractions, the channel at tt
+    make test       # pytest, then `signoff run` on every configuration in signoff/, then the open items
+    make layout     # runs the Magic scripts in layout/ into build/layout
+    make crossings  # the short benches at the crossed corners of crossings/, outside CI
+    make png        # doc/drawn_core.png from the drawn leaves (needs the klayout module of $PYTHON_EXE)
 
 `.ci/run` installs the Python packages (numpy, scipy, pytest) and runs `make test`. It needs the
-tools of the chip machine image on the path: ngspice, xschem, openvaf and `signoff`.
+tools of the chip machine image on the path: ngspice, xschem, openvaf, magic and `signoff`.
 
 `signoff` is the sign-off tool this project needs. It simulates the benches at the corners and
 mismatch samples of the locked specification table (signoff/ladvane.limits.toml) and judges each
@@ -84,11 +104,13 @@ yet.
 
 | Path | Contents |
 |---|---|
-| cells/ | xschem leaf cells: bias_gen, bias_amp_hi, bias_amp_lo, spin_matrix, rfb, preamp, offset_servo |
+| cells/ | xschem leaf cells: bias_gen, bias_amp_hi, bias_amp_lo, gap_hold, spin_matrix, rfb, preamp, offset_servo |
+| layout/ | Magic Tcl scripts of the drawn leaves: preamp, spin_matrix, rfb |
+| crossings/ | the configuration of the crossed corners, run outside CI |
 | spice/ | readout_core.spice and ladvane.spice, the levels above the leaves |
 | model/ | hall_quad.va, the Verilog-A bench model of the plate quad (OpenVAF) |
 | bench/ | ngspice testbenches, one per bench of the specification table, and their shared fixtures |
-| scripts/ | demodulation of spin cycles and the noise-contributor report |
-| signoff/ | the sign-off configuration, the locked table and the open items |
+| scripts/ | demodulation of spin cycles, the noise-contributor report, the margin probes, the finger merge of extracted netlists, the layout picture |
+| signoff/ | the sign-off configurations of the channel and the drawn core, the locked tables and the open items |
 | tests/ | pytest tests of the plate model and the scripts, and the planted faults |
 | doc/ | design notes and the design review |

@@ -15,13 +15,13 @@ source resistance) in the phase order and deadband of the plan, and load each ou
 
 ### Pre-amplifier outputs swing to the rails in the deadband
 - Seen: in the 100 ns gap between phases all readout switches are open, the pre-amplifier runs
-  open loop and its outputs swing by up to 0.5 V. The plate terminals float up to 1.6 V at the
-  same time, because no bias amplifier holds them.
+  open loop and its outputs swing by up to 0.5 V. In the first channel the plate terminals
+  floated up to 1.6 V at the same time.
 - Cause: break-before-make on every switch group. The charge injected by the opening switches
   is amplified by the full open-loop gain.
-- Fix: none needed for this cut. Both recover within 0.2 us, well before the valid window at
-  12.5 us, and the settling rows are met at every corner. The output extremes that the benches
-  print are taken inside the valid windows.
+- Fix: the outputs recover within 0.2 us, well before the valid window at 12.5 us, and the
+  output extremes that the benches print are taken inside the valid windows. The floating plate
+  was a fault of its own and is fixed below (plate terminals in the gap).
 
 ### Reference plate draws a common-mode current
 - Seen: the first spin run reported a nominal of 507 mV/mT in the 25 mT range, 64 times the
@@ -67,7 +67,7 @@ source resistance) in the phase order and deadband of the plan, and load each ou
 
 - Miller compensation alone left a flat gain region above 0 dB, because the plate holds the
   output stage's gain near 5, and the low side crossed at 5.8 MHz with 28 degrees at slow_cold.
-  A 2.9 pF capacitor from the first-stage output to the rail puts that region near -15 dB.
+  A shunt capacitor from the first-stage output to the rail puts that region near -15 dB.
 - Unselected PMOS output transistors with L = 0.15 um leaked about 10 uA each into the readout
   terminals at fast_hot. They are L = 0.18 um and W = 580 um, which leaks about 0.1 uA.
 - lvt PMOS gate-select switches leaked about 1 uA into the first-stage output at fast_hot, a
@@ -75,25 +75,173 @@ source resistance) in the phase order and deadband of the plan, and load each ou
 - In the whole channel the high side's phase margin fell to 53 degrees at fast_hot, against
   69 degrees with the readout terminals held by resistors, because the pre-amplifier's input
   network loads the plate terminals near the bias loop's crossover. The Miller capacitor went
-  from 0.2 pF to 0.4 pF on the high side and to 0.3 pF on the low side, which gives at least 71
-  degrees at every corner with the crossover still near 27 MHz at fast_hot.
-- The terminal that becomes the high-side terminal reaches about 1.65 V in the deadband and at
-  the start of its phase, and settles within 1 us. It has not been studied further.
+  from 0.2 pF to 0.4 pF on the high side and to 0.3 pF on the low side.
 
-## Pre-amplifier and servo
+### Plate terminals in the gap
+- Seen: in every gap all four terminals rose to about 1.63 V within 5 ns (1.59 V at tt) and
+  stayed there. The plate's n-well charged by about 2.3 pC, which the next phase dumped through
+  the readout switches, so the amplifier outputs fell to 0.06 V at slow_cold in the 5 mT range.
+- Cause: the low side's output current halved about 1.3 ns after the select edge while the
+  high side still carried nearly all of it (a 1 um by 0.35 um PMOS pulled up the gate of the
+  580 um output device), and nothing held the plate. At slow_cold the plate moves 1.6 V/ns, so
+  no practical driver speed alone is enough.
+- Fix: gap_hold makes run = OR(hi) AND OR(lo). Each select reaches its driver through a slow
+  inverter, so only run ends a drive and both sides turn off on the same edge, within 0.27 ns
+  of each other at every corner and crossing. Four switches of 272 ohm at slow_cold hold t1 to
+  t4 at vcm while run is low.
+- Once the gap was held, a second fault showed at the start of a phase: the newly selected
+  high-side gate, still at vdd, pulled the first-stage output up by about 0.13 V as it
+  connected, so the high side started at 1.5 mA against the low side's 2.3 mA and the plate
+  sagged to 0.18 V. The high side's shunt capacitor went from 2.9 pF to 6 pF.
+- The vcm pin moves between 0.63 V and 0.96 V for a few nanoseconds at turn-off through the
+  bench's 1 kohm source and settles in about 20 ns. The host's reference must take this charge.
+- The supply current drops from about 5.3 mA to about 0.8 mA in every gap at slow_cold, because
+  the plate carries no current while it is held. This is expected: the supply sees a 100 ns
+  step every 25 us and must be decoupled for it.
+
+### Bias-amplifier headroom
+- Seen: at slow_cold the standard PMOS devices (threshold 1.16 V there) kept 45 to 50 mV of
+  Vds - Vdsat, and bias_amp_lo xmb3 kept 14.5 mV at 1.56 V. At ff and sf, 105 C, 1.62 V the
+  cascode bias devices went below zero (bias_amp_lo xmb3 -67 mV at sf).
+- Cause: a standard PMOS diode sets each cascode bias, and at 1.56 V there is no room for its
+  drop plus the sink and fold source below it.
+- Fix: lvt devices for the cascode bias diodes and the fold sources, and half the current
+  density in the low side's M7 and M8. The rail IR-drop budget is 60 mV: at slow_cold with
+  1.56 V every analog device of both amplifiers keeps at least 78 mV.
+
+## Pre-amplifier
 
 - A diode load on one side of the common-mode feedback pair made the operating point fail. It
   was removed.
 - The kit's pfet_01v8 has a threshold near 1.0 V at tt, which leaves no headroom at 1.62 V, so
   every analog PMOS of the pre-amplifier and servo is lvt.
+
+### Headroom at fast and hot corners
+- Seen: at fast_hot the NMOS cascodes xmc3 and xmc4 sat at Vds 0.193 V against Vdsat 0.215 V.
+  At ff, 105 C, 1.62 V, res low the 5 mT loop gain fell to 28 dB and the input impedance rose
+  to 17.9 ohm, and at fs, 105 C, 1.62 V to 29 ohm (limit 5).
+- Cause: bnc was a Vgs plus a resistor drop proportional to a bias current that rises 2.2 times
+  from slow_cold to fast_hot, so the sinks got 0.5 V at fast_hot while their cascodes starved.
+  On the PMOS side the fold degeneration dropped 0.4 V at 1.62 V and 105 C.
+- Fix: bnc comes from a weak diode (W=1 L=2) whose Vgs follows the sinks' Vdsat. The fold
+  degeneration drop is halved to about 0.15 V, and the PMOS cascode bias replicates that drop
+  with a low-density diode. The cascoded replica diode of the fold mirror was removed, because
+  at hot corners its Vth no longer covered two Vdsat. A wider second stage sets y1 about 60 mV
+  lower, which the PMOS side needs. The fixed tail was re-centred so the common-mode feedback
+  pair runs near balance at tt.
+
+### Settling in the 5 mT range at slow_cold
+- Seen: the output was last outside 0.1 % at 9.74 us into the phase, with the 5 mT loop
+  crossing at 136 kHz.
+- Fix: the Miller capacitors went from 41 um square to 30 um square, which with the bias of the
+  headroom fix moves the slow_cold 5 mT crossover to about 240 kHz. The gap fix removed the
+  charge that each phase change dumped into the amplifier. The 0.1 % settling time is a
+  project row (at most 9 us, so a crossover 24 % lower still settles inside 12.5 us).
+
+### Noise of the NMOS sinks
+- Seen: the sinks xms1 and xms2 (150 um2 each) contributed 42.7 nT/rtHz each at tt, as much as
+  the input pair.
+- Fix: 900 um2 (W=90 L=10) at the same Vdsat, so their flicker share halves and no headroom is
+  taken. They now give 21.5 nT/rtHz each, and the floor is under the stretch limit.
+
+### Common-mode loop
+- The output common mode is set by the ratio of fold current to tail current, trimmed by the
+  degenerated common-mode pair. A 5 % change of that ratio moves the output common mode by
+  about 0.1 V, so every current-ratio change in the first stage needs the tail re-centred.
+  Across the corners the output common mode spreads from 0.77 V to 0.84 V (schematic op runs).
+- Smaller Miller capacitors raised the common-mode crossover and cut its margin to 56 degrees
+  at fs, 105 C, 1.62 V. MKT went from W=160 to W=120, which lowers the loop's gain and gives at
+  least 62 degrees.
+
+## Offset servo
+
 - The servo needs about 0.075 nS of effective transconductance against 60 pF for a crossover
   under 5 Hz, while its output stage needs about 45 uS for +/-12 uA. A 1/8 attenuator feeds a
   pair on a picoampere tail, which charges a Miller integrator that drives a degenerated output
-  pair. The loop crosses at 0.26 Hz to 1.4 Hz in the 5 mT range.
-- Known limits of the servo, not rows of the specification: its output span reaches only
-  +/-9.5 uA at slow_cold and +3.9 uA at fast_hot, against the +/-10 uA of the plan, because the
-  output pair's tail leaves saturation. Its supply is 70 uA at fast_hot against a 50 uA budget.
-  Its differential noise, (i_p - i_n)/2, is 1.1 to 1.6 pA/rtHz at 20 kHz.
+  pair.
+
+### Output stage out of saturation at fast_hot
+- Seen: at fast_hot the output pair xmo1 and xmo2 sat at Vds 0.09 V against Vdsat 0.2 V at
+  balance and xmb7 was 148 mV out. The span reached +3.9 uA, and at ff, 105 C, 1.62 V, res low
+  the servo's loop gain stayed under 0 dB.
+- Cause: every bias current of the servo came from ib, so every resistor drop rose 2.2 times
+  over the corners. At fast_hot the tail resistor (0.34 V), the tail and the pair needed more
+  than the 0.79 V under the drains.
+- Fix: the output stage's currents come from a Vgs-over-resistor reference of its own, whose
+  drops stay flat over the corners. A 22 um square capacitor on its sense node stops it ringing.
+  The reset switch and its dummy are 0.42/4 against their leakage at 105 C, which had held the
+  positive span at 2.8 uA at fs, 105 C, 1.62 V. The span is now at least 9.6 uA in either
+  direction at every corner and crossing (rows servo_span and servo_margin).
+
+### Servo offset met the plate's contact spread
+- Seen: with the contact spread on the channel's plate, two mismatch samples at tt gave 22.6 uT
+  and 28.0 uT of residual offset in the 25 mT range, against 0.03 uT at the tt corner.
+- Cause: the servo balances aop - aon at its own input offset times 8 (its attenuator), 40 mV
+  to 94 mV in three samples (schematic op runs). The plate's source resistance differs by about
+  0.7 % between the two read orientations, so that steady offset is demodulated with a 0.7 %
+  imbalance. With the mirror-symmetric plate of the first channel both orientations were equal
+  and this term was zero.
+- First attempt: the servo's input pair at 320 um2 and its load mirror at 100 um2 per device
+  cut aop - aon at balance to 9 mV to 19 mV in the same three samples, but the tt corner's
+  residual went from 0.03 uT to 35 uT, because aop - aon then moved by about 1.2 mV from phase to
+  phase. The cause was not found in the time of this change, so the servo stays as it was and
+  the mismatch rows stand as the README shows. A servo whose offset at aop - aon stays under
+  about 5 mV is the fix still to be made.
+
+## Drawn core
+
+The pre-amplifier, the spin matrix and the feedback resistors are drawn by one Magic Tcl script
+each (layout/), from the kit's device generators with wires painted by the script. `make layout`
+writes the views under build/layout. The servo, the bias blocks and gap_hold stay schematic.
+
+| Cell | Size | Matching |
+|---|---|---|
+| preamp | 306 um x 170 um | input pair in two rows of 40 fingers, ABBA over BAAB, 2-finger dummies at each row end; fold pair in eight 6-finger units ABBA ABBA about RE1 and RE2; sink pair AABBBBAA; halves mirrored about one axis |
+| spin_matrix | 81.0 um x 35.5 um | one procedure draws a terminal slice and is placed four times; inp and inn groups mirrored in each slice |
+| rfb | 42.8 um x 93.4 um | 20 units in one row between two dummies, p and n units interleaved so both chains and both 25k pairs have their centroid at the row centre |
+
+### Read-only track resistance
+Each terminal's pin is a metal3 pad at the top edge of its slice. The sense track leaves the pad
+through its own via3 and runs in metal4 to the gate-side switches, and the force track runs in
+metal3 to the feedback-side switches, so only the pad's own metal carries read current outside
+both loops. The resistances below are computed from the script's geometry with the kit's sheet
+and via values (Magic's sky130A technology file: metal2 0.125, metal3 and metal4 0.047 ohm/sq,
+via1 4.5, via2 and via3 3.41, mcon 9.3 ohm).
+
+| Terminal | Read-only, pin to split | Force track to the feedback switches |
+|---|---|---|
+| t1 to t4, each | 7.8 mohm | 0.956 ohm |
+| (r1 + r3) - (r2 + r4) | 0 | 0 |
+
+At 15 to 22 uT per ohm the read-only part is worth under 0.2 uT, and the imbalance is zero by
+construction. The force track lies inside the pre-amplifier loop, where it costs about 0.1 uT
+per ohm. The level above must join each t pin on metal3 at the pin and keep metal4 clear over
+the slice centres.
+
+### Mirror fingers in different model bins
+- Seen: with the first layout the extracted core sat railed at slow_cold (outputs at 1.59 V,
+  y1 at 0.07 V) and its common mode was 1.18 V at tt. The schematic with the same finger counts
+  did the same.
+- Cause: the layout had changed finger counts, so the tail MT (24 um fingers) mirrored MB12
+  (2 um fingers) and MKT (15 um) mirrored MQ6 (6.35 um). The kit's models are binned by finger
+  width (7 um and up is one bin), so those mirrors lost their ratio and the common-mode loop
+  ran out of range.
+- Fix: MB12 has two 8 um fingers and MQ6 five 7.6 um fingers, in the same bin as their mirrors.
+  Every mirror pair of the pre-amplifier now has its fingers in one bin.
+
+### Other layout findings
+- RZ1 and RZ2 were L = 0.37 um. Magic draws a high-po body 0.16 um shorter than the extracted
+  length, so that body fails Magic's 0.35 um minimum. They are W = 1.1 um, L = 0.51 um, 494 ohm
+  against 496 ohm.
+- RS1 and RS2 are five series units of 100.16 um each in the layout (500.8 um against 500.81 um),
+  which the extraction shows as four more resistor heads, about 0.6 % more resistance.
+- The range switch missed its 500 ohm budget at fs, 1.62 V, -40 C (533 ohm). It is W = 60 um in
+  six fingers.
+- Magic's extraction keeps every finger as a device, 373 in the pre-amplifier against 63 in
+  the schematic, which made a channel transient 2.7 times slower. scripts/merge_fingers.py joins
+  the parallel fingers of each device into one multi-finger instance with the summed junction
+  areas, and the channel benches simulate that netlist (key `extracted`). The readout core's own
+  configuration runs on signoff's extraction.
 
 ## Plate model
 
