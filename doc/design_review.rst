@@ -163,7 +163,7 @@ yet says so, and the part stands in ``signoff/pending``.
      - moderate
      - The channel's plate has the contact spread of the JFET comparison in the voltage-biased
        readout thesis (section 3.3.3: 1.5, 0.75, 2.25 and 0.75 ohm). The offset bench runs both
-       signs and prints the worse magnitude, and the mismatch samples take +10 mT, the worse
+       signs and prints the worse magnitude, and the mismatch samples take -10 mT, the worse
        sign at tt. With the spread, the samples showed the servo's own input offset (up to
        94 mV on aop - aon) times the 0.7 % phase-to-phase change of the plate's source
        resistance, about 25 uT. A servo with a smaller offset is still to be made (see

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import argparse
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -21,7 +23,8 @@ OFFSET_CYCLE = 100e-6
 SPIN_CYCLES = {"pos": 100e-6, "neg": 200e-6}
 SCALES = ("r25", "r5")
 SIGNS = ("pos", "neg")  # raw offset of the plate, +10 mT and -10 mT
-SAMPLE_SIGN = "pos"  # the sign that is worse at tt carries the mismatch samples
+SAMPLE_SIGN = "neg"  # the sign that is worse at tt carries the mismatch samples
+OFFSET_FILE = re.compile(r"offset_(r25|r5)(_neg)?\.dat")
 OFFSET_COLUMNS = ["vd", "aop", "aon", "isc"]
 SPIN_COLUMNS = ["vd", "aop", "aon", "t1", "t2", "t3", "t4", "vdd", "isupply", "isc"]
 
@@ -223,18 +226,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of spin-cycle waveforms")
     parser.add_argument("bench", choices=["offset", "spin"])
     parser.add_argument("files", nargs="+",
-                        help="wrdata files: spin r25 r5; offset r25 r5 at +10 mT, then r25 r5 at -10 mT but for a mismatch sample")
+                        help="wrdata files: spin r25 r5; offset offset_r25.dat, offset_r5.dat and their _neg twins, as run")
     args = parser.parse_args(argv)
     if args.bench == "offset":
-        keys = [(scale, sign) for sign in SIGNS for scale in SCALES][:len(args.files)]
+        keys = []
+        for path in args.files:
+            match = OFFSET_FILE.fullmatch(Path(path).name)
+            if not match:
+                parser.error(f"{path}: not an offset_r25/r5[_neg].dat file")
+            keys.append((match.group(1), "neg" if match.group(2) else "pos"))
+        if len(set(keys)) != len(keys):
+            parser.error("an offset file is given twice")
         names = OFFSET_COLUMNS
-        allowed = (len(SCALES), len(SCALES) * len(SIGNS))
     else:
         keys = list(SCALES)
         names = SPIN_COLUMNS
-        allowed = (len(keys),)
-    if len(args.files) not in allowed:
-        parser.error(f"{args.bench} takes {' or '.join(map(str, allowed))} files, got {len(args.files)}")
+        if len(args.files) != len(keys):
+            parser.error(f"spin takes {len(keys)} files, got {len(args.files)}")
     runs = {key: read_wrdata(path, names) for key, path in zip(keys, args.files)}
     figures = offset_figures(runs) if args.bench == "offset" else spin_figures(runs)
     for name, value in figures.items():

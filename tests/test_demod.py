@@ -208,7 +208,7 @@ def test_truncated_file_fails(tmp_path):
 
 
 def test_garbled_and_missing_input_fails(tmp_path):
-    path = write(tmp_path / "offset.dat", offset_run(0.0), demod.OFFSET_COLUMNS)
+    path = write(tmp_path / "offset_r25.dat", offset_run(0.0), demod.OFFSET_COLUMNS)
     lines = path.read_text().splitlines()
     lines[100] = lines[100].replace("e", "x", 1)
     garbled = tmp_path / "garbled.dat"
@@ -217,16 +217,26 @@ def test_garbled_and_missing_input_fails(tmp_path):
         demod.read_wrdata(garbled, demod.OFFSET_COLUMNS)
     with pytest.raises(ValueError):
         demod.read_wrdata(path, demod.SPIN_COLUMNS)
+    names = ["offset_r25.dat", "offset_r5.dat", "offset_r25_neg.dat", "offset_r5_neg.dat"]
+    for name in names[1:]:
+        (tmp_path / name).write_text(path.read_text())
+    full = [str(tmp_path / name) for name in names]
+    assert demod.main(["offset"] + full) == 0
     with pytest.raises(FileNotFoundError):
-        demod.main(["offset", str(path), str(path), str(path), str(tmp_path / "absent.dat")])
-    assert demod.main(["offset", str(path), str(path), str(path), str(path)]) == 0
+        demod.main(["offset"] + full[:3] + [str(tmp_path / "absent" / "offset_r5_neg.dat")])
     with pytest.raises(SystemExit):
-        demod.main(["offset", str(path), str(path), str(path)])
+        demod.main(["offset", str(garbled)])
+    with pytest.raises(SystemExit):
+        demod.main(["offset", full[0], full[0]])
+    with pytest.raises(ValueError):
+        demod.main(["offset", full[0], full[1]] if demod.SAMPLE_SIGN == "neg" else ["offset", full[2], full[3]])
 
 
 def test_mismatch_sample_prints_no_magnitude_over_both_signs(tmp_path, capsys):
-    path = write(tmp_path / "offset.dat", offset_run(0.0), demod.OFFSET_COLUMNS)
-    assert demod.main(["offset", str(path), str(path)]) == 0
+    suffix = "_neg" if demod.SAMPLE_SIGN == "neg" else ""
+    files = [str(write(tmp_path / f"offset_{scale}{suffix}.dat", offset_run(0.0), demod.OFFSET_COLUMNS))
+             for scale in demod.SCALES]
+    assert demod.main(["offset"] + files) == 0
     printed = capsys.readouterr().out
     assert f"offset_ut_r25_{demod.SAMPLE_SIGN} = " in printed
     assert "offset_ut_r5 = " in printed

@@ -148,10 +148,14 @@ source resistance) in the phase order and deadband of the plan, and load each ou
 - The output common mode is set by the ratio of fold current to tail current, trimmed by the
   degenerated common-mode pair. A 5 % change of that ratio moves the output common mode by
   about 0.1 V, so every current-ratio change in the first stage needs the tail re-centred.
-  Across the corners the output common mode spreads from 0.77 V to 0.84 V (schematic op runs).
+  Across the locked corners the output common mode spread from 0.79 V to 0.84 V in schematic
+  op runs before the layout. In mismatch samples it moves much further (0.67 V to 0.82 V in
+  three samples), because a 1 % current-ratio error is worth about 20 mV. A common-mode loop
+  with more gain at DC is an open improvement.
 - Smaller Miller capacitors raised the common-mode crossover and cut its margin to 56 degrees
-  at fs, 105 C, 1.62 V. MKT went from W=160 to W=120, which lowers the loop's gain and gives at
-  least 62 degrees.
+  at fs, 105 C, 1.62 V in a schematic trial. MKT went from W=160 to W=120, which lowers the
+  loop's gain. With the drawn core the common-mode loop keeps at least 70 degrees over the
+  corners and crossings run (table below).
 
 ## Offset servo
 
@@ -247,9 +251,36 @@ the slice centres.
 
 - With one imbalanced side and four equal contacts, the spun residual of a depleting plate is
   exactly zero: the plate is mirror-symmetric about that side and every terminal is held. The
-  model has a contact resistance at each terminal. The tests use an unequal set of contacts to
-  show the JFET residual of voltage and current biasing.
+  channel benches therefore give the plate the contact spread of the JFET comparison in the
+  voltage-biased readout thesis (section 3.3.3: 1.5, 0.75, 2.25 and 0.75 ohm), and the offset
+  bench runs +10 mT and -10 mT of raw offset and prints the worse magnitude. At tt -10 mT is the
+  worse sign in both ranges (0.028 uT against 0.015 uT in the 25 mT range, 0.118 uT against
+  0.076 uT in the 5 mT range), so the mismatch samples run -10 mT only. The deck reads the kit's
+  mismatch switch from an operating point and skips the +10 mT runs in a sample.
 
+## Start-up bench
+
+- The bench measured from the end of the supply ramp and printed 0 us. It now measures from
+  the moment the supply crosses 1.62 V, on a 10 us and a 1 ms ramp, and prints both crossing
+  times and the moments the currents come within 2 % of their final values. On the slow ramp at
+  fast_hot the current first stayed outside the band for 24.7 us after the crossing, because it
+  changed by 2.3 % from 1.62 V to 1.98 V. The core devices of the bias generator went from
+  L = 4 um to L = 8 um at the same W/L, which lowers that change to 1.9 %. At every corner the
+  currents are inside the band before the supply reaches 1.62 V, so the row reads 0 us; the
+  planted start-up fault still prints 1000 us.
+
+## Corners and crossings
+
+`make crossings` runs the short benches at the locked corners and at nine crossings, outside CI:
+ff at 1.62 V and 105 C with res and cap low and high, ss at 1.62 V and 105 C, ss at -40 C with
+res and cap low, ff at 1.98 V and -40 C, and sf and fs at 1.62 V at both temperature ends. The
+margins bench probes every analog device by name, so it runs on the schematics; the others run
+with the drawn core. Before the repairs the crossings failed as follows: the input impedance
+reached 17.9 ohm at ff and 29 ohm at fs (105 C, 1.62 V), the loop bench found no servo crossing
+there, the range switch was 533 ohm at fs, 1.62 V, -40 C, and several devices of the
+pre-amplifier, the servo and the bias amplifiers were out of saturation.
+
+CROSSTABLE
 ## Run times
 
 Plan review R6 asks for the CPU time of one offset run and the wall time of CI.
