@@ -174,7 +174,8 @@ yet says so, and the part stands in ``signoff/pending``.
      - minor
      - The bench measures from the supply crossing 1.62 V, on a 10 us and a 1 ms ramp. The
        bias generator's core devices are L = 8 um, which lowers its change from 1.62 V to
-       1.98 V at fast_hot from 2.3 % to 1.9 %, inside the 2 % band on the slow ramp. The
+       1.98 V at fast_hot from 2.3 % to 1.9 %, inside the 2 % band on the slow ramp at the
+       locked corners (the crossing ff, 1.98 V, -40 C still reads 54.8 us, listed). The
        reacquisition row now reads the distance from the phase's own final value. The
        common-mode spread and the gap current are answered in ``doc/design_notes.md``.
      - Row bias_startup with the planted start-up fault.

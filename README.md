@@ -23,8 +23,8 @@ four phases of 25 us, and the output chopper demodulates the Hall signal. Two ra
 
 ## Results
 
-The figures below come from one `signoff run signoff/ladvane.toml` and one
-`signoff run signoff/readout_core.toml` of this tree. The channel's verdict is SIGNOFF FAIL
+The figures below come from the `.ci/run` of this tree on a clean clone (`signoff run` of
+signoff/ladvane.toml and signoff/readout_core.toml). The channel's verdict is SIGNOFF FAIL
 until the rows and parts in `signoff/pending` are done; CI passes because every failing item is
 listed there. In the channel benches the drawn leaves (preamp, spin_matrix, rfb) are their
 extracted netlists: Magic's capacitance-only extraction with each device's parallel fingers
@@ -38,8 +38,8 @@ periodic noise analysis.
 |---|---|---|---|---|
 | Residual offset, 25 mT range, +/-10 mT raw offset | at most 10 uT | 0.68 uT | slow_cold | extracted core |
 | Residual offset, 5 mT range, +/-10 mT raw offset | at most 10 uT | 0.12 uT | tt | extracted core |
-| Residual offset 3-sigma, 25 mT range, 30 samples | at most 30 uT | 162 uT (missed, pending) | tt | extracted core |
-| Residual offset 3-sigma, 5 mT range, 30 samples | at most 30 uT | 162 uT (missed, pending) | tt | extracted core |
+| Residual offset 3-sigma, 25 mT range, 30 samples at -10 mT | at most 30 uT | 163 uT (missed, pending) | tt | extracted core |
+| Residual offset 3-sigma, 5 mT range, 30 samples at -10 mT | at most 30 uT | 163 uT (missed, pending) | tt | extracted core |
 | DC input impedance, 5 mT range, servo off | at most 5 ohm | 0.67 ohm | slow_cold | extracted core |
 | Settling error 12.5 us after a phase change, 25 mT range | at most 0.1 % | 0.0039 % | slow_cold | extracted core |
 | Settling error 12.5 us after a phase change, 5 mT range | at most 0.1 % | 0.018 % | fast_hot | extracted core |

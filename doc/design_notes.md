@@ -280,17 +280,46 @@ reached 17.9 ohm at ff and 29 ohm at fs (105 C, 1.62 V), the loop bench found no
 there, the range switch was 533 ohm at fs, 1.62 V, -40 C, and several devices of the
 pre-amplifier, the servo and the bias amplifiers were out of saturation.
 
-CROSSTABLE
+After the repairs, with the drawn core (`make crossings`):
+
+| Corner | Input impedance, ohm | 5 mT loop gain, dB | Smallest phase margin of the four loops, deg | Smallest Vds - Vdsat, mV (device) |
+|---|---|---|---|---|
+| tt | 0.43 | 57.7 | 77.0 | 96 (xcore.xamp.xmf2) |
+| slow_cold | 0.67 | 50.4 | 82.6 | 64 (xcore.xamp.xmf1) |
+| fast_hot | 0.42 | 60.9 | 70.1 | 61 (xcore.xamp.xmc3) |
+| ff_hot_lowv | 1.13 | 52.2 | 70.8 | 75 (xcore.xamp.xmc3) |
+| ff_hot_lowv_rhigh | 0.77 | 55.6 | 79.5 | 76 (xcore.xamp.xms1) |
+| ss_hot_lowv | 0.73 | 55.9 | 79.0 | 99 (xcore.xamp.xmf1) |
+| ss_cold_rlow | 0.43 | 54.4 | 72.6 | 72 (xcore.xservo.xmb5) |
+| ff_cold_highv | 0.51 | 52.9 | 81.6 | 75 (xcore.xamp.xmf2) |
+| sf_cold_lowv | 0.72 | 50.0 | 84.5 | 65 (xcore.xamp.xmf1) |
+| fs_cold_lowv | 0.60 | not run | not run | 74 (xcore.xamp.xmf2) |
+| sf_hot_lowv | 0.76 | not run | not run | 54 (xcore.xamp.xmc4) |
+| fs_hot_lowv | 2.34 | not run | not run | 70 (xcore.xamp.xmc2) |
+
+Every analog device keeps at least 54 mV of Vds - Vdsat at every corner and crossing, at the
+static operating point of phase 1 in the 5 mT range (schematic, margins bench). The input
+impedance stays under 2.4 ohm, and the 5 mT loop gain at or above 50 dB. The four loops at fs_cold_lowv, sf_hot_lowv and
+fs_hot_lowv, and the switch and start-up benches at the nine crossings, come from a second run
+of the same configuration: the smallest phase margins there are 70.5 degrees (pre-amplifier),
+67.7 degrees (common mode), 69.0 degrees (low side) and 78.4 degrees (high side). The gate-side
+and feedback-side switches reach 296 ohm and 146 ohm at fs, 1.62 V, -40 C, inside their 300 ohm
+and 150 ohm budgets with little room, and the range switch 351 ohm. The servo bench at every
+corner and crossing (its design runs) gave a span of at least 9.6 uA.
+
+One crossing still fails: at ff, 1.98 V, -40 C the start-up bench reads 54.8 us on the 1 ms
+ramp, because the bias current still changes by more than 2 % between the 1.62 V crossing and
+the end of the ramp at that corner. It is listed in signoff/pending (startup_ff_cold).
 ## Run times
 
 Plan review R6 asks for the CPU time of one offset run and the wall time of CI.
 
 | Run | Time |
 |---|---|
-| One offset run at tt, both ranges, 2 x 200 us (`signoff sim ... offset --corner tt --samples 0`) | 93 s CPU |
-| Spin bench, both ranges, 2 x 300 us, three corners in parallel | 4 min wall, 11 min CPU |
-| Whole `signoff run signoff/ladvane.toml` on 8 cores, 33 offset runs included | 11 min 45 s wall, 78 min CPU |
-| Whole `.ci/run` on a clean clone with an empty HOME, 8 cores | 12 min 25 s wall, 85 min CPU |
+| One offset transient of 200 us at tt, extracted core with joined fingers, 50 ns maximum step | 64 s |
+| The same with Magic's extraction as it is, 20 ns maximum step | 256 s (95 s on the schematics) |
+| Offset bench, a corner (4 transients) or a mismatch sample (2 transients, -10 mT only) | about 5 min or 2.5 min |
+| Whole `.ci/run` on a clean clone with an empty HOME, 8 cores | 18 min 52 s wall, 118 min CPU |
 
-Both ranges of each bench start from their own operating point, and every transient sets a
-maximum step of 20 ns. On a 2-core machine the whole run would take about 40 minutes.
+The offset bench's transients set a maximum step of 50 ns, and the spin bench keeps 20 ns for
+its settling figures. On a 2-core machine the whole run would take about an hour.
