@@ -280,11 +280,11 @@ C {devices/lab_pin.sym} 3620 960 0 1 {name=l157 lab=n1}
 C {devices/lab_pin.sym} 3580 930 0 0 {name=l158 lab=id}
 C {devices/lab_pin.sym} 3620 900 0 1 {name=l159 lab=vdd}
 C {devices/lab_pin.sym} 3620 930 0 1 {name=l160 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 3600 1100 0 0 {name=RI W=0.35 L=1002.58 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3600 1100 0 0 {name=RI W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3600 1070 0 1 {name=l161 lab=n1}
 C {devices/lab_pin.sym} 3600 1130 0 1 {name=l162 lab=id}
 C {devices/lab_pin.sym} 3580 1100 0 0 {name=l163 lab=vss}
-T {first-stage gain 5 keeps the DC gain of the integrator finite} 3690 1080 0 0 0.2 0.2 {}
+T {low first-stage gain, so the channel's operating point converges at slow_cold} 3690 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 1270 0 0 {name=MI6 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3620 1300 0 1 {name=l164 lab=vc}
 C {devices/lab_pin.sym} 3580 1270 0 0 {name=l165 lab=n1}

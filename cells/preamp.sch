@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} -20 250 0 0 {name=l6 lab=ib}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l8 lab=vss}
 T {12.5 uA to fold replica} 90 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 420 0 0 {name=MB2 W=25.9 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 420 0 0 {name=MB2 W=51.8 L=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l9 lab=bp}
 C {devices/lab_pin.sym} -20 420 0 0 {name=l10 lab=bp}
 C {devices/lab_pin.sym} 20 390 0 1 {name=l11 lab=rbp}
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 20 1980 0 1 {name=l43 lab=bt}
 C {devices/lab_pin.sym} -20 1950 0 0 {name=l44 lab=bp2}
 C {devices/lab_pin.sym} 20 1920 0 1 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 20 1950 0 1 {name=l46 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2120 0 0 {name=MB13 W=40 L=1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2120 0 0 {name=MB13 W=80 L=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 2090 0 1 {name=l47 lab=bt}
 C {devices/lab_pin.sym} -20 2120 0 0 {name=l48 lab=vcm}
 C {devices/lab_pin.sym} 20 2150 0 1 {name=l49 lab=btd}
@@ -119,34 +119,34 @@ C {devices/lab_pin.sym} 1180 250 0 0 {name=l75 lab=cmc}
 C {devices/lab_pin.sym} 1220 280 0 1 {name=l76 lab=vss}
 C {devices/lab_pin.sym} 1220 250 0 1 {name=l77 lab=vss}
 T {CM share of the tail} 1290 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 420 0 0 {name=M1 W=1000 L=1 nf=40 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 420 0 0 {name=M1 W=2000 L=2 nf=80 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 390 0 1 {name=l78 lab=x1}
 C {devices/lab_pin.sym} 1180 420 0 0 {name=l79 lab=inp}
 C {devices/lab_pin.sym} 1220 450 0 1 {name=l80 lab=tail}
 C {devices/lab_pin.sym} 1220 420 0 1 {name=l81 lab=vss}
-T {1000 um2 for flicker at 20 kHz} 1290 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 590 0 0 {name=M2 W=1000 L=1 nf=40 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {4000 um2, offset against the plate's contact spread} 1290 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 590 0 0 {name=M2 W=2000 L=2 nf=80 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 560 0 1 {name=l82 lab=x2}
 C {devices/lab_pin.sym} 1180 590 0 0 {name=l83 lab=inn}
 C {devices/lab_pin.sym} 1220 620 0 1 {name=l84 lab=tail}
 C {devices/lab_pin.sym} 1220 590 0 1 {name=l85 lab=vss}
-T {1000 um2 for flicker at 20 kHz} 1290 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 760 0 0 {name=RE1 W=2 L=2.9 model=res_high_po spiceprefix=X mult=1}
+T {4000 um2, offset against the plate's contact spread} 1290 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 760 0 0 {name=RE1 W=2 L=48.4 model=res_high_po spiceprefix=X mult=12}
 C {devices/lab_pin.sym} 1200 730 0 1 {name=l86 lab=vdd}
 C {devices/lab_pin.sym} 1200 790 0 1 {name=l87 lab=rx1}
 C {devices/lab_pin.sym} 1180 760 0 0 {name=l88 lab=vss}
-T {0.15 V degeneration, fold headroom} 1290 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 930 0 0 {name=RE2 W=2 L=2.9 model=res_high_po spiceprefix=X mult=1}
+T {0.15 V degeneration, twelve strips for matching} 1290 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 930 0 0 {name=RE2 W=2 L=48.4 model=res_high_po spiceprefix=X mult=12}
 C {devices/lab_pin.sym} 1200 900 0 1 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 1200 960 0 1 {name=l90 lab=rx2}
 C {devices/lab_pin.sym} 1180 930 0 0 {name=l91 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1100 0 0 {name=MF1 W=720 L=2 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1100 0 0 {name=MF1 W=1440 L=4 nf=48 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1130 0 1 {name=l92 lab=x1}
 C {devices/lab_pin.sym} 1180 1100 0 0 {name=l93 lab=bp}
 C {devices/lab_pin.sym} 1220 1070 0 1 {name=l94 lab=rx1}
 C {devices/lab_pin.sym} 1220 1100 0 1 {name=l95 lab=vdd}
 T {300 uA} 1290 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1270 0 0 {name=MF2 W=720 L=2 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1270 0 0 {name=MF2 W=1440 L=4 nf=48 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1300 0 1 {name=l96 lab=x2}
 C {devices/lab_pin.sym} 1180 1270 0 0 {name=l97 lab=bp}
 C {devices/lab_pin.sym} 1220 1240 0 1 {name=l98 lab=rx2}
@@ -276,7 +276,7 @@ C {devices/lab_pin.sym} 3620 1810 0 1 {name=l183 lab=cmo}
 C {devices/lab_pin.sym} 3580 1780 0 0 {name=l184 lab=cmp}
 C {devices/lab_pin.sym} 3620 1750 0 1 {name=l185 lab=vdd}
 C {devices/lab_pin.sym} 3620 1780 0 1 {name=l186 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 1950 0 0 {name=MQ7 W=80 L=1 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 1950 0 0 {name=MQ7 W=160 L=2 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3620 1920 0 1 {name=l187 lab=cmo}
 C {devices/lab_pin.sym} 3580 1950 0 0 {name=l188 lab=vcm}
 C {devices/lab_pin.sym} 3620 1980 0 1 {name=l189 lab=cmd}

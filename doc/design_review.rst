@@ -155,7 +155,8 @@ yet says so, and the part stands in ``signoff/pending``.
      - tt: noise floor 103 nT/rtHz, with the folded cascode's NMOS sinks at 42.7 nT/rtHz each.
      - moderate
      - Sinks of 900 um2 (W=90 L=10) at the same Vdsat, so their flicker share halves without
-       headroom. The sinks give 21.5 nT/rtHz each.
+       headroom. With the larger input pair of L7 the floor is 84.0 nT/rtHz with the drawn
+       core: plate 45.0, input pair 39.8 each, sinks 20.8 each.
      - Row noise_floor_stretch (noise bench, a .noise estimate), now met.
    * - L7
      - The offset bench's plate was mirror-symmetric, so its own spun residual was exactly zero,
@@ -164,18 +165,21 @@ yet says so, and the part stands in ``signoff/pending``.
      - The channel's plate has the contact spread of the JFET comparison in the voltage-biased
        readout thesis (section 3.3.3: 1.5, 0.75, 2.25 and 0.75 ohm). The offset bench runs both
        signs and prints the worse magnitude, and the mismatch samples take -10 mT, the worse
-       sign at tt. With the spread, the samples showed the servo's own input offset (up to
-       94 mV on aop - aon) times the 0.7 % phase-to-phase change of the plate's source
-       resistance, about 25 uT. A servo with a smaller offset is still to be made (see
-       ``doc/design_notes.md``).
+       sign at tt. With the spread, the pre-amplifier's input offset drives a current through
+       a source conductance that differs by 0.7 % between the read orientations, 65.5 uT per
+       mV. The fold degeneration (twelve strips a side, 1160 um2) and a 4000 um2 input pair
+       cut the input offset sigma from 0.82 mV to about 0.14 mV, and the 3-sigma offset from
+       163 uT to 30.8 uT with the drawn core, still 3 % over its limit and listed in
+       ``signoff/pending`` with the next attempt in ``doc/design_notes.md``.
      - Rows residual_offset_r25, residual_offset_r5, offset_3sigma_r25, offset_3sigma_r5.
    * - L8
      - The start-up bench printed 0 us because it measured from the end of the supply ramp.
      - minor
      - The bench measures from the supply crossing 1.62 V, on a 10 us and a 1 ms ramp. The
        bias generator's core devices are L = 8 um, which lowers its change from 1.62 V to
-       1.98 V at fast_hot from 2.3 % to 1.9 %, inside the 2 % band on the slow ramp at the
-       locked corners (the crossing ff, 1.98 V, -40 C still reads 54.8 us, listed). The
+       1.98 V at fast_hot from 2.3 % to 1.9 %. The crossing ff, 1.98 V, -40 C still read
+       54.8 us, so the K branch, the mirror and every output are now cascoded, and the change
+       is 0.2 % or less (1.8 us at that crossing). The
        reacquisition row now reads the distance from the phase's own final value. The
        common-mode spread and the gap current are answered in ``doc/design_notes.md``.
      - Row bias_startup with the planted start-up fault.

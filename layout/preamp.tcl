@@ -26,12 +26,6 @@ proc via3 {x1 y1 x2 y2} {
     rect via3 [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
 }
 
-proc via1box {x1 y1 x2 y2} {
-    rect metal1 $x1 $y1 $x2 $y2
-    rect metal2 $x1 $y1 $x2 $y2
-    rect via1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
-}
-
 proc place {dev name x y {orient {}}} {
     box 0 0 0 0
     getcell $dev child 0 0 parent [on_grid $x]um [on_grid $y]um {*}$orient
@@ -67,7 +61,10 @@ proc mos {name model w l nf x yd pads strips gates {ring_bar {}}} {
         bottom { set options [list topc 0 botc 1 viagt 100]; set yc [expr {$yd - $shift}] }
         both   { set options [list viag[expr {$type eq "n" ? "b" : "t"}] 100]; set yc $yd }
     }
-    if {$ring_bar ne {}} { set options [list $ring_bar 100] }
+    if {$ring_bar ne {}} {
+        set options {}
+        foreach key $ring_bar { if {$key ne "none"} { lappend options $key 100 } }
+    }
     place [generate $model w $w l $l nf $nf {*}$options] x$name $x $yc
     set dev($name) [dict create type $type w $w l $l nf $nf x $x yd $yd pitch $pitch pads $pads \
         strips $strips gates $gates]
@@ -189,6 +186,8 @@ proc track {y x1 x2} {
     rect metal2 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
 }
 
+proc middle {range} { expr {([lindex $range 0] + [lindex $range 1]) / 2.0} }
+
 # stretch toward the outside of the half a device sits in
 proc outward {sign value} {
     return [expr {$sign < 0 ? [list -$value {}] : [list {} $value]}]
@@ -208,27 +207,34 @@ load $cell
 
 # FLOORPLAN
 # Rows from the bottom: row N on the vss rail, row T on the second vss rail, the input pair, row P
-# hanging from the vdd rail. The core is mirrored about x = 0, side 1 left and side 2 right.
+# hanging from the vdd rail, and the fold sources between that rail and the top one. The core is
+# mirrored about x = 0, side 1 left and side 2 right.
 set left -157.0
 set right 149.0
 set rail_n 2.5             ;# top of the bottom vss rail
 set rail_t 39.5            ;# top of the middle vss rail
-set rail_p 167.5           ;# bottom of the vdd rail
-set pair_y 86.5            ;# diffusion centre of the lower input row
+set rail_p 220.64          ;# bottom of the lower vdd rail
+set rail_f 285.53          ;# bottom of the top vdd rail
+set pair_y 86.5            ;# diffusion centre of the lowest input row
+set pair_pitch 26.57       ;# input rows share their guard ring sides
 set load_x -119.1          ;# the four bp2 mirror loads
 set n_base [expr {$rail_n + 0.36}]
 set t_base [expr {$rail_t + 0.36}]
 set p_base [expr {$rail_p - 0.36}]
+set f_base [expr {$rail_p + 2.86}]
 
 # channel tracks
 array set c1 {ib 27.2 vcm 28.5 bns 29.8 cmt1 29.8 bnc 31.1 cmt2 31.1 bp 32.4 bpc 33.7 bp2 35.0}
 array set c2 {bt 65.2 bnc 66.5 cmc 67.8 aon 69.1 aop 70.4}
-array set c3 {bp 128.2 bpc 129.5 bp2 130.8}
+array set c3 {bp 181.34 bpc 182.64 bp2 183.94}
 
 # INPUT PAIR
-# Two rows of 20 finger pairs, ABBA above and BAAB below, with dummies tied to vss at both ends.
-set pair_rows [list lower $pair_y BAAB viagb upper [expr {$pair_y + 26.57}] ABBA viagt]
-foreach {row y order ring_bar} $pair_rows {
+# Four rows of 20 finger pairs, BAAB and ABBA alternating from the bottom, with dummies tied to vss
+# at both ends of every row.
+set row_ys {}
+foreach row {0 1 2 3} order {BAAB ABBA BAAB ABBA} ring_bar {viagb none none viagt} {
+    set y [expr {$pair_y + $row * $pair_pitch}]
+    lappend row_ys $y
     set strips {}
     set gates {}
     for {set j 0} {$j < 20} {incr j} {
@@ -237,22 +243,32 @@ foreach {row y order ring_bar} $pair_rows {
         lappend gates {*}[repeat 2 [expr {$side eq "A" ? "inp" : "inn"}]]
     }
     lappend strips tail
-    mos pair_$row nfet_01v8_lvt 25 1 40 0 $y both $strips $gates $ring_bar
-    foreach sign {-1 1} {
+    mos pair_$row nfet_01v8_lvt 25 2 40 0 $y both $strips $gates $ring_bar
+
+    # Inner rows have no ring bar, so every dummy ties its strips and gates along the bottom contact
+    # row to a bar on its outer ring side.
+    foreach sign {-1 1} outer {viagl viagr} {
         set name dummy_${row}_[expr {$sign < 0 ? "left" : "right"}]
-        mos $name nfet_01v8_lvt 25 1 2 [expr {$sign * 28.23}] $y both {vss vss vss} {vss vss} $ring_bar
-        set edge [expr {$ring_bar eq "viagb" ? [bottom $name] - 0.9 : [top $name] + 0.9}]
-        set inner [expr {$ring_bar eq "viagb" ? [bottom $name] + 0.3 : [top $name] - 0.3}]
-        rect metal1 [expr {[strip_x $name 0] - 0.115}] $edge [expr {[strip_x $name 2] + 0.115}] $inner
+        set x [expr {$sign * 49.23}]
+        mos $name nfet_01v8_lvt 25 2 2 $x $y both {vss vss vss} {vss vss} [concat $ring_bar $outer]
+        rect metal1 [expr {$x - $sign * 2.405}] [expr {[bottom $name] - 0.52}] \
+            [expr {$x + $sign * 2.975}] [expr {[bottom $name] + 0.3}]
     }
     # the generator stops each ring bar short of the shared ring side
-    set edge [expr {$ring_bar eq "viagb" ? [bottom pair_$row] - 0.9 : [top pair_$row] + 0.67}]
-    rect metal1 -30.0 $edge 30.0 [expr {$edge + 0.23}]
+    if {$ring_bar ne "none"} {
+        set edge [expr {$ring_bar eq "viagb" ? [bottom pair_$row] - 0.9 : [top pair_$row] + 0.67}]
+        rect metal1 -51.0 $edge 51.0 [expr {$edge + 0.23}]
+    }
     bar pair_$row x1 [expr {$y + 5}] [expr {$y + 10}]
     bar pair_$row tail [expr {$y - 2.5}] [expr {$y + 2.5}]
     bar pair_$row x2 [expr {$y - 10}] [expr {$y - 5}]
-    gate_bar pair_$row top inp -33.1
-    gate_bar pair_$row bottom inn {} 33.1
+    gate_bar pair_$row top inp -57.0
+    gate_bar pair_$row bottom inn {} 57.0
+}
+# each side bar stops short of the shared ring side, so one strap joins them down to row 0
+foreach sign {-1 1} {
+    rect metal1 [expr {$sign * 51.975}] [expr {[bottom pair_0] - 0.9}] \
+        [expr {$sign * 52.205}] [expr {[top pair_3] + 0.9}]
 }
 
 # ROW T
@@ -304,9 +320,8 @@ tie mb8 vss
 bar mb8 bns [expr {$n_base + 8}] [expr {$n_base + 11}]
 gate_bar mb8 top bns {} -132.6
 
-mos mb13 nfet_01v8_lvt 10 1 4 [next 4 1] [expr {$n_base + 5}] top [alternate 4 btd bt] [repeat 4 vcm]
+mos mb13 nfet_01v8_lvt 20 2 4 [next 4 2] [expr {$n_base + 10}] top [alternate 4 btd bt] [repeat 4 vcm]
 bar mb13 btd [expr {$n_base + 1}] [expr {$n_base + 4}]
-bar mb13 bt [expr {$n_base + 6}] [expr {$n_base + 9}] {} [expr {$load_x + 2.69}]  ;# to the bt vertical
 gate_bar mb13 top vcm
 
 # mb12 mirrors the tail MT, so its fingers share MT's width bin (7 um and up)
@@ -314,6 +329,7 @@ mos mb12 nfet_01v8 8 1 2 [next 8 1] [expr {$n_base + 4}] top [alternate 2 vss bt
 tie mb12 vss
 bar mb12 btd [expr {$n_base + 0.5}] [expr {$n_base + 1.5}]
 gate_bar mb12 top bt
+bar mb13 bt [expr {$n_base + 6}] [expr {$n_base + 9}] {} [gate_x mb12 0]  ;# past the bt vertical to mb12
 
 foreach {name nf drain gate} {mb1 5 bp ib mb3 4 bpc ib mb0 4 ib ib mb5 4 bp2 ib} {
     mos $name nfet_01v8 2 1 $nf [next $nf 1] [expr {$n_base + 1}] \
@@ -341,16 +357,16 @@ rect metal2 [gate_x mqt1 0] $y1 [gate_x mqt2 7] $y2
 mos mq1 nfet_01v8_lvt 10 0.5 4 [next 4 0.5 1.5] [expr {$n_base + 5}] \
     top [alternate 4 cmt1 vdd] [repeat 4 vsense]
 mos mq2 nfet_01v8_lvt 10 0.5 4 [next 4 0.5] [expr {$n_base + 5}] top [alternate 4 cmt2 cmp] [repeat 4 vcm]
-mos mq7 nfet_01v8_lvt 10 1 8 [next 8 1] [expr {$n_base + 5}] top [alternate 8 cmd cmo] [repeat 8 vcm]
+mos mq7 nfet_01v8_lvt 20 2 8 [next 8 2] [expr {$n_base + 10}] top [alternate 8 cmd cmo] [repeat 8 vcm]
 bar mq1 cmt1 [expr {$n_base + 1}] [expr {$n_base + 4}]
 bar mq1 vdd [expr {$n_base + 6}] [expr {$n_base + 9}] 69.9
 bar mq2 cmt2 [expr {$n_base + 1}] [expr {$n_base + 4}] {} 81.95
 bar mq2 cmp [expr {$n_base + 6}] [expr {$n_base + 9}]
-bar mq7 cmd [expr {$n_base + 1}] [expr {$n_base + 4}] {} 98
+bar mq7 cmd [expr {$n_base + 1}] [expr {$n_base + 4}]
 bar mq7 cmo [expr {$n_base + 6}] [expr {$n_base + 9}] {} 112.8
 gate_bar mq1 top vsense
-gate_bar mq2 top vcm {} [gate_x mq7 0]
-gate_bar mq7 top vcm
+gate_bar mq2 top vcm
+gate_bar mq7 top vcm 77.0
 
 # mq6 mirrors MKT, so its fingers share MKT's width bin (7 um and up)
 mos mq6 nfet_01v8 7.62 1 5 [next 6 1 1.5] [expr {$n_base + 3.81}] top [alternate 5 vss cmd] [repeat 5 cmo]
@@ -373,47 +389,38 @@ gate_bar mi3 top chb 120.0
 # each input two. Fingers alternate chd and chb, which the short gates contact on alternate sides.
 set chopper(a) {outn aop outp aon outn}
 set chopper(b) {outp aon outn aop outp}
-foreach half {a b} x {126.8 131.39} {
-    mos msn_$half nfet_01v8_lvt 15 0.15 4 $x [expr {$rail_n + 0.67 + 7.5}] \
-        both $chopper($half) {chd chb chd chb}
+proc chopper_switch {prefix model l xs yd gates bars bottom top} {
+    global chopper
+    foreach half {a b} x $xs {
+        mos ${prefix}_$half $model 15 $l 4 $x $yd both $chopper($half) $gates
+    }
+    lassign $bars low high step
+    set y [bottom ${prefix}_a]
+    foreach net {aon aop outn outp} {
+        foreach half {a b} {
+            bar ${prefix}_$half $net [expr {$y + $low}] [expr {$y + $high}] 125.6 133.3
+        }
+        set y [expr {$y + $step}]
+    }
+    foreach half {a b} {
+        gate_bar ${prefix}_$half bottom {*}$bottom 133.3
+        gate_bar ${prefix}_$half top {*}$top 133.3
+    }
 }
-set y [bottom msn_a]
-foreach net {aon aop outn outp} {
-    foreach half {a b} { bar msn_$half $net [expr {$y + 1}] [expr {$y + 3}] 125.6 133.3 }
-    set y [expr {$y + 3.5}]
-}
-foreach half {a b} {
-    gate_bar msn_$half bottom chd 122.0 133.3
-    gate_bar msn_$half top chb 120.0 133.3
-}
+chopper_switch msn nfet_01v8_lvt 0.15 {126.8 131.39} [expr {$rail_n + 0.67 + 7.5}] {chd chb chd chb} \
+    {1 3 3.5} {chd 122.0} {chb 120.0}
 rect metal2 [expr {[strip_x mi3 1] - 0.2}] [lindex [pad_row msn_a bottom] 0] [expr {[strip_x mi3 1] + 0.2}] \
     [expr {$n_base + 0.8}]
 
 # ROW P
-# Fold sources in eight units ABBA ABBA about the emitter resistors, cascodes and loads outward.
-set units {-58.94 A -44.06 B -29.18 B -14.3 A 14.3 A 29.18 B 44.06 B 58.94 A}
-set index 0
-foreach {x side} $units {
-    set k [expr {$side eq "A" ? 1 : 2}]
-    set name mf[incr index]
-    mos $name pfet_01v8_lvt 30 2 6 $x [expr {$p_base - 15}] bottom [alternate 6 rx$k x$k] [repeat 6 bp]
-    bar $name rx$k [expr {$rail_p - 7.45 + ($k - 1) * 1.15}] [expr {$rail_p - 6.6 + ($k - 1) * 1.15}]
-    bar $name x$k [expr {$rail_p - 11.5 - ($k - 1) * 4}] [expr {$rail_p - 8.5 - ($k - 1) * 4}]
-    gate_bar $name bottom bp
-}
-foreach k {1 2} {
-    rect metal2 -59 [expr {$rail_p - 7.45 + ($k - 1) * 1.15}] 59 [expr {$rail_p - 6.6 + ($k - 1) * 1.15}]
-}
-lassign [pad_row mf1 bottom] y1 y2
-rect metal2 -59 $y1 59 $y2
-
+# Cascodes and loads either side of the Miller capacitors; the fold sources sit above the vdd rail.
 foreach sign {-1 1} k {1 2} {
     set out [expr {$k == 1 ? "aon" : "aop"}]
     set name mc$k
     mos $name pfet_01v8_lvt 30 2 8 [expr {$sign * 76.11}] [expr {$p_base - 15}] \
         bottom [alternate 8 x$k y$k] [repeat 8 bpc]
-    bar $name x$k [expr {$rail_p - 11.5 - ($k - 1) * 4}] [expr {$rail_p - 8.5 - ($k - 1) * 4}] -67 67
-    bar $name y$k [expr {$rail_p - 19.5}] [expr {$rail_p - 16.5}]
+    bar $name x$k [expr {$rail_p - 11.5}] [expr {$rail_p - 8.5}]
+    bar $name y$k [expr {$rail_p - 19.5}] [expr {$rail_p - 16.5}] {*}[inward $sign 62.5]  ;# to the resistor
     gate_bar $name bottom bpc
 
     set name ml$k
@@ -424,19 +431,6 @@ foreach sign {-1 1} k {1 2} {
     gate_bar $name bottom bp2
 }
 
-# emitter resistors with a dummy at each end, all tops on vdd
-set re [generate res_high_po_1p41 w 2 l 2.9 nx 4 n_guard 1 viagt 100 viagb 100]
-set re_y [expr {$rail_p - 4.025}]
-place $re xre 0 $re_y
-foreach x {-3.72 -1.24 1.24 3.72} {
-    rect metal1 [expr {$x - 0.95}] [expr {$re_y + 3.4}] [expr {$x + 0.95}] [expr {$re_y + 4.2}]
-}
-foreach x {-3.72 3.72} {
-    rect metal1 [expr {$x - 0.95}] [expr {$re_y - 4.2}] [expr {$x + 0.95}] [expr {$re_y - 3.4}]
-}
-via1box -1.84 [expr {$rail_p - 7.4}] -0.64 [expr {$rail_p - 6.65}]
-via1box 0.64 [expr {$rail_p - 6.25}] 1.84 [expr {$rail_p - 5.5}]
-
 # bias loads, one instance for the four bp2 mirrors
 mos mb6 pfet_01v8_lvt 8 2 8 $load_x [expr {$p_base - 4}] \
     bottom {vdd bp2 vdd bns vdd bt vdd bnc vdd} [repeat 8 bp2]
@@ -444,14 +438,14 @@ tie mb6 vdd
 foreach net {bp2 bns bt bnc} { bar mb6 $net [expr {$rail_p - 6}] [expr {$rail_p - 3}] }
 gate_bar mb6 bottom bp2
 
-mos mb2 pfet_01v8_lvt 12.95 2 2 -133.7 [expr {$p_base - 6.475}] bottom {rbp bp rbp} {bp bp}
+mos mb2 pfet_01v8_lvt 25.9 4 2 -135.725 [expr {$p_base - 12.95}] bottom {rbp bp rbp} {bp bp}
 bar mb2 rbp [expr {$rail_p - 4}] [expr {$rail_p - 2}] -137.9
 bar mb2 bp [expr {$rail_p - 8}] [expr {$rail_p - 6}]
 gate_bar mb2 bottom bp
 
-mos mb4 pfet_01v8_lvt 2.6 2 1 -140.4 [expr {$p_base - 1.3}] bottom {rbpc bpc} bpc
+mos mb4 pfet_01v8_lvt 2.6 2 1 -144.33 [expr {$p_base - 1.3}] bottom {rbpc bpc} bpc
 foreach net {rbpc bpc} { bar mb4 $net [expr {$rail_p - 2.2}] [expr {$rail_p - 1.2}] }
-gate_bar mb4 bottom bpc {} -138.8
+gate_bar mb4 bottom bpc {} [expr {[strip_x mb4 1] + 0.4}]
 
 # common-mode load, ABBA
 mos mq4 pfet_01v8_lvt 8 1 4 112.5 [expr {$p_base - 4}] bottom {cmp vdd cmo vdd cmp} [repeat 4 cmp]
@@ -470,30 +464,71 @@ gate_bar mi2 bottom chop 116.7
 bar mi4 chd [expr {$rail_p - 2.2}] [expr {$rail_p - 1.2}] {} 124.3
 gate_bar mi4 bottom chb 120.0
 
-foreach half {a b} x {126.815 132.045} {
-    mos msp_$half pfet_01v8_lvt 15 0.35 4 $x [expr {$rail_p - 0.715 - 7.5}] \
-        both $chopper($half) {chb chd chb chd}
+chopper_switch msp pfet_01v8_lvt 0.35 {126.815 132.045} [expr {$rail_p - 0.715 - 7.5}] {chb chd chb chd} \
+    {0.4 2 2.8} {chb 120.0} {chd 123.7}
+
+# FOLD SOURCES
+# Sixteen 6-finger units in two rows either side of the emitter resistors, ABBA BAAB in the upper
+# row over BAAB ABBA in the lower one. The rows face each other with their gate contacts and share
+# that ring side. Every bar runs the full width, across the resistors as well, and the lower row's
+# rx bars lie over the resistor bottom terminals to pick them up.
+set re_y [expr {$rail_f - 26.775}]          ;# the resistor ring bar overlaps the top rail
+set head [expr {$re_y - 26.25}]             ;# lower edge of the resistor bottom terminals
+array set fold_bar [list \
+    low,rx1 [list [expr {$head + 0.1}] [expr {$head + 0.9}]] \
+    low,rx2 [list [expr {$head + 1.2}] [expr {$head + 2.0}]] \
+    low,x1 [list [expr {$f_base + 13.5}] [expr {$f_base + 16.5}]] \
+    low,x2 [list [expr {$f_base + 18.5}] [expr {$f_base + 21.5}]] \
+    high,x2 [list [expr {$f_base + 40}] [expr {$f_base + 43}]] \
+    high,x1 [list [expr {$f_base + 45}] [expr {$f_base + 48}]] \
+    high,rx1 [list [expr {$f_base + 50.5}] [expr {$f_base + 51.3}]] \
+    high,rx2 [list [expr {$f_base + 51.6}] [expr {$f_base + 52.4}]]]
+
+set fold_x {-127.86 -100.98 -74.1 -47.22 47.22 74.1 100.98 127.86}
+set fold_rows [list low [expr {$f_base + 15}] top BAABABBA high [expr {$rail_f - 15.36}] bottom ABBABAAB]
+set index 0
+foreach {row y pads order} $fold_rows {
+    foreach x $fold_x side [split $order {}] {
+        set k [expr {$side eq "A" ? 1 : 2}]
+        set name mf[incr index]
+        mos $name pfet_01v8_lvt 30 4 6 $x $y $pads [alternate 6 rx$k x$k] [repeat 6 bp]
+        bar $name rx$k {*}$fold_bar($row,rx$k)
+        bar $name x$k {*}$fold_bar($row,x$k)
+        gate_bar $name $pads bp
+    }
+    foreach net {rx1 rx2 x1 x2} {
+        lassign $fold_bar($row,$net) y1 y2
+        rect metal2 -140.93 $y1 140.93 $y2
+    }
 }
-set y [bottom msp_a]
-foreach net {aon aop outn outp} {
-    foreach half {a b} { bar msp_$half $net [expr {$y + 0.4}] [expr {$y + 2}] 125.6 133.3 }
-    set y [expr {$y + 2.8}]
-}
-foreach half {a b} {
-    gate_bar msp_$half bottom chb 120.0 133.3
-    gate_bar msp_$half top chd 123.7 133.3
+set fold_gates [list [lindex [pad_row mf1 top] 0] [lindex [pad_row mf9 bottom] 1]]
+rect metal2 -140.93 [lindex $fold_gates 0] 140.93 [lindex $fold_gates 1]
+
+# Emitter resistors: 24 strips ABBA between two dummies, every top on vdd through the ring bar
+set re [generate res_high_po_1p41 w 2 l 48.4 nx 26 n_guard 1 viagt 100 viagb 100]
+place $re xre 0 $re_y
+for {set i 0} {$i < 26} {incr i} {
+    set x [expr {($i - 12.5) * 2.48}]
+    rect metal1 [expr {$x - 0.95}] [expr {$re_y + 26.0}] [expr {$x + 0.95}] [expr {$re_y + 26.9}]
+    if {$i == 0 || $i == 25} {
+        rect metal1 [expr {$x - 0.95}] [expr {$re_y - 26.9}] [expr {$x + 0.95}] [expr {$re_y - 26.0}]
+    } else {
+        set k [expr {[string index ABBA [expr {($i - 1) % 4}]] eq "A" ? 1 : 2}]
+        lassign $fold_bar(low,rx$k) y1 y2
+        rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
+    }
 }
 
 # PASSIVES
-# Miller capacitors either side of the input pair, the right one mirrored so both plate straps face the axis
+# Miller capacitors in the middle of row P, the right one mirrored so both plate straps face the axis
 set cc [generate cap_mim_m3_1 w 30 l 30]
-place $cc xcc1 -50 100
-place $cc xcc2 50 100 h
+place $cc xcc1 -44 [expr {$rail_p - 17.5}]
+place $cc xcc2 44 [expr {$rail_p - 17.5}] h
 
-# nulling resistors, body on the substrate
+# Nulling resistors, body on the substrate: row P keeps its nwell off the middle for them.
 set rz [generate res_high_po_1p41 w 1.1 l 0.51 guard 0]
-place $rz xrz1 -71.5 104
-place $rz xrz2 71.5 104
+place $rz xrz1 -62.7 [expr {$rail_p - 19.25}]
+place $rz xrz2 62.7 [expr {$rail_p - 19.25}]
 
 # sense capacitors, mirrored so the top plates open to the right
 set cs [generate cap_mim_m3_1 w 16 l 16]
@@ -517,45 +552,59 @@ set rb4 [generate res_high_po_0p35 l 15 viagb 100]
 place $rb4 xrb4 -147.5 120.0
 
 # RAILS
-foreach {y1 y2} [list 0 $rail_n [expr {$rail_t - 2.5}] $rail_t $rail_p [expr {$rail_p + 2.5}]] {
-    rect metal1 $left $y1 135.5 $y2
-    rect metal2 $left $y1 135.5 $y2
+# the vdd rails run on to the ends of the fold rows and are strapped there
+foreach {y1 y2 end} [list 0 $rail_n 135.5 [expr {$rail_t - 2.5}] $rail_t 135.5 \
+        $rail_p [expr {$rail_p + 2.5}] 143.8 $rail_f [expr {$rail_f + 2.5}] 143.8] {
+    rect metal1 $left $y1 $end $y2
+    rect metal2 $left $y1 $end $y2
     for {set x [expr {$left + 1}]} {$x < 134} {set x [expr {$x + 12}]} {
         rect via1 $x [expr {$y1 + 0.3}] [expr {$x + 1}] [expr {$y2 - 0.3}]
     }
 }
 rect metal1 133.8 0 $right 2.7
-rect nwell -143 [expr {$rail_p - 32.5}] 134.6 [expr {$rail_p + 0.5}]
+foreach sign {-1 1} {
+    rect metal1 [expr {$sign * 142.2}] $rail_p [expr {$sign * 143.8}] [expr {$rail_f + 2.5}]
+}
+rect nwell -146.5 [expr {$rail_p - 32.5}] -66.1 [expr {$rail_p + 0.5}]
+rect nwell 66.1 [expr {$rail_p - 32.5}] 134.6 [expr {$rail_p + 0.5}]
+rect nwell -141.6 $rail_p 141.6 [expr {$rail_f + 0.5}]
 
 # vss between the rails and to the input pair guard ring
 rect metal1 [expr {$left + 0.5}] $rail_n [expr {$left + 2.5}] [expr {$rail_t - 2.5}]
-foreach x {-61.0 109.0 133.8} {
+foreach x {-61.0 113.8 133.8} {
     rect metal1 $x $rail_n [expr {$x + 1.6}] [expr {$rail_t - 2.5}]
 }
 foreach sign {-1 1} {
-    rect metal1 [expr {$sign * 28.6}] $rail_t [expr {$sign * 30.0}] [expr {[bottom pair_lower] - 0.67}]
+    rect metal1 [expr {$sign * 28.6}] $rail_t [expr {$sign * 30.0}] [expr {[bottom pair_0] - 0.67}]
 }
 
 # CORE ROUTES
 # fold nodes, tail and inputs; both halves get the same length of metal3
 foreach sign {-1 1} k {1 2} {
-    set lower [expr {$pair_y + ($k == 1 ? 7.5 : -7.5)}]
-    set fold [expr {$rail_p - ($k == 1 ? 10 : 14)}]
     set x [expr {$sign * 20}]
-    rect metal3 [expr {$x - 1}] [expr {$pair_y - 10}] [expr {$x + 1}] [expr {$rail_p - 8.5}]
-    foreach y [list $lower [expr {$lower + 26.57}]] { tap $x $y 2.0 4.8 }
-    tap $x $fold 2.0 2.8
+    rect metal3 [expr {$x - 1}] [expr {$pair_y - 10}] [expr {$x + 1}] [expr {$f_base + 48.3}]
+    foreach y $row_ys { tap $x [expr {$y + ($k == 1 ? 7.5 : -7.5)}] 2.0 4.8 }
+    foreach row {low high} { tap $x [middle $fold_bar($row,x$k)] 2.0 2.8 }
 
     set x [expr {$sign * 10}]
-    rect metal3 [expr {$x - 1}] [expr {$t_base + 8}] [expr {$x + 1}] [expr {$pair_y + 29.07}]
-    foreach y [list [expr {$t_base + 10}] $pair_y [expr {$pair_y + 26.57}]] { tap $x $y 2.0 3.8 }
+    rect metal3 [expr {$x - 1}] [expr {$t_base + 8}] [expr {$x + 1}] [expr {[lindex $row_ys end] + 2.5}]
+    foreach y [concat [expr {$t_base + 10}] $row_ys] { tap $x $y 2.0 3.8 }
 }
-set end [expr {[lindex [pad_row pair_upper top] 1] + 0.3}]
-foreach x {-32.6 32.6} side {top bottom} {
-    set y1 [gate_y pair_lower $side]
-    set y2 [gate_y pair_upper $side]
-    vline $x 0 $end [list $y1 $y2] 0.8
+set end [expr {[lindex [pad_row pair_3 top] 1] + 0.3}]
+foreach x {-56.5 56.5} side {top bottom} {
+    set taps {}
+    foreach row {0 1 2 3} { lappend taps [gate_y pair_$row $side] }
+    vline $x 0 $end $taps 0.8
 }
+
+# fold links: rx between the rows, the fold nodes down to the cascodes, bp up from channel C3
+foreach sign {-1 1} k {1 2} {
+    vline [expr {$sign * 24.8}] $head [expr {$f_base + 52.6}] \
+        [list [middle $fold_bar(low,rx$k)] [middle $fold_bar(high,rx$k)]]
+    vline [expr {$sign * 73}] [expr {$rail_p - 11.5}] [expr {$f_base + 22}] \
+        [list [expr {$rail_p - 10}] [middle $fold_bar(low,x$k)]] 1.0
+}
+vline 0 $c3(bp) [expr {[middle $fold_gates] + 0.3}] [list $c3(bp) [middle $fold_gates]]
 
 # cascode, sink and output nodes, mirrored
 foreach sign {-1 1} k {1 2} {
@@ -564,18 +613,18 @@ foreach sign {-1 1} k {1 2} {
         [list [expr {$n_base + 14.5 - ($k - 1) * 6.5}] [expr {$t_base + 2.5}]] 1.0
     set gate_y [gate_y mo$k top]
     vline [expr {$sign * 76}] [expr {$t_base + 6}] [expr {$rail_p - 16.5}] \
-        [list [expr {$t_base + 7.5}] $gate_y 105.2 [expr {$rail_p - 18}]] 0.8
+        [list [expr {$t_base + 7.5}] $gate_y [expr {$rail_p - 18}]] 0.8
     vline [expr {$sign * 66.4}] [expr {$t_base + 14}] [expr {$rail_p - 21.5}] \
         [list [expr {$t_base + 16}] $c2($out) [expr {$rail_p - 23}]] 1.2
 
-    # nulling resistor between the cascode node and the capacitor top plate
-    set x [expr {$sign * 71.5}]
-    pad_via $x 104.9 105.5
-    rect metal2 $x 104.9 [expr {$sign * 76}] 105.5
-    pad_via $x 102.4 103.0
-    via2 [expr {$x - 0.4}] 102.3 [expr {$x + 0.4}] 103.1
-    via3 [expr {$x - 0.4}] 102.3 [expr {$x + 0.4}] 103.1
-    rect metal4 $x 102.3 [expr {$sign * 65.3}] 103.1
+    # nulling resistor from the cascode bar to the capacitor top plate, bottom plate to the output
+    set x [expr {$sign * 62.7}]
+    pad_via $x [expr {$rail_p - 18.3}] [expr {$rail_p - 17.7}]
+    pad_via $x [expr {$rail_p - 20.8}] [expr {$rail_p - 20.2}]
+    via2 [expr {$x - 0.4}] [expr {$rail_p - 20.9}] [expr {$x + 0.4}] [expr {$rail_p - 20.1}]
+    via3 [expr {$x - 0.4}] [expr {$rail_p - 20.9}] [expr {$x + 0.4}] [expr {$rail_p - 20.1}]
+    rect metal4 $x [expr {$rail_p - 20.9}] [expr {$sign * 59.2}] [expr {$rail_p - 20.1}]
+    rect metal3 [expr {$sign * 59.5}] [expr {$rail_p - 28.4}] [expr {$sign * 66.4}] [expr {$rail_p - 27.6}]
 }
 
 # BIAS ROUTES
@@ -589,7 +638,7 @@ vline [strip_x mb6 5] [expr {$n_base + 2.2}] [expr {$stub + 1.5}] \
 vline [strip_x mb6 7] $c1(bnc) [expr {$stub + 1.5}] [list $c1(bnc) $c2(bnc) $stub]
 
 set gate_y [gate_y mb2 bottom]
-vline -133.7 $c1(bp) [expr {$rail_p - 6}] [list $c1(bp) $c3(bp) $gate_y [expr {$rail_p - 7}]]
+vline [attr mb2 x] $c1(bp) [expr {$rail_p - 6}] [list $c1(bp) $c3(bp) $gate_y [expr {$rail_p - 7}]]
 set gate_y [gate_y mb4 bottom]
 vline [strip_x mb4 1] $c1(bpc) [expr {$rail_p - 1.2}] [list $c1(bpc) $c3(bpc) $gate_y [expr {$rail_p - 1.7}]]
 
@@ -613,11 +662,11 @@ set gate_n [expr {$n_base + 2.34}]          ;# gate contact row of the w = 2 mir
 vline [strip_x mb8 1] [expr {$n_base + 8}] $c1(bns) [list $c1(bns) [gate_y mb8 top] [expr {$n_base + 9.5}]]
 vline [strip_x mb10 1] [expr {$n_base + 0.2}] $c1(bnc) \
     [list $c1(bnc) [expr {$n_base + 1.34}] [expr {$n_base + 0.5}]]
-vline -105.5 [expr {$n_base + 0.5}] $c1(bp) [list $c1(bp) [expr {$n_base + 1.0}]]
+vline [strip_x mb1 3] [expr {$n_base + 0.5}] $c1(bp) [list $c1(bp) [expr {$n_base + 1.0}]]
 vline [attr mb3 x] [expr {$n_base + 0.5}] $c1(bpc) [list $c1(bpc) [expr {$n_base + 1.0}]]
 vline [attr mb5 x] [expr {$n_base + 0.5}] $c1(bp2) [list $c1(bp2) [expr {$n_base + 1.0}]]
 vline [attr mb0 x] [expr {$n_base + 0.5}] $c1(ib) [list $c1(ib) $gate_n [expr {$n_base + 1.0}]]
-vline -129.4 [expr {$n_base + 10.2}] $c1(vcm) [list $c1(vcm) [expr {$n_base + 10.34}]]
+vline [gate_x mb13 0] [lindex [pad_row mb13 top] 0] $c1(vcm) [list $c1(vcm) [gate_y mb13 top]]
 vline -35 [expr {[lindex [pad_row ms top] 0]}] $c1(bns) [list $c1(bns) [gate_y ms top]]
 
 # channel C1
@@ -625,7 +674,7 @@ track $c1(ib) $left 50.3
 track $c1(vcm) $left 77.6
 track $c1(bns) [expr {[strip_x mb8 1] - 0.3}] -34.7
 track $c1(bnc) [expr {[strip_x mb10 1] - 0.3}] [expr {[strip_x mb6 7] + 0.3}]
-track $c1(bp) -134.0 -105.2
+track $c1(bp) [expr {[attr mb2 x] - 0.3}] [expr {[strip_x mb1 3] + 0.3}]
 track $c1(bpc) [expr {[strip_x mb4 1] - 0.3}] [expr {[attr mb3 x] + 0.3}]
 track $c1(bp2) [expr {[strip_x mb6 1] - 0.3}] [expr {[attr mb5 x] + 0.3}]
 
@@ -644,13 +693,12 @@ track $c2(aon) -67.0 $right
 track $c2(aop) -67.0 $right
 
 # channel C3, gates of row P
-track $c3(bp) -134.0 50.3
+track $c3(bp) [expr {[attr mb2 x] - 0.3}] 0.3
 track $c3(bpc) [expr {[strip_x mb4 1] - 0.3}] 80.3
 track $c3(bp2) [expr {[strip_x mb6 1] - 0.3}] 100.3
-set gate_y [gate_y mf1 bottom]
+set gate_y [gate_y mc1 bottom]
 set load_y [gate_y ml1 bottom]
 foreach sign {-1 1} {
-    vline [expr {$sign * 50}] $c3(bp) [expr {$gate_y + 0.3}] [list $c3(bp) $gate_y]
     vline [expr {$sign * 80}] $c3(bpc) [expr {$gate_y + 0.3}] [list $c3(bpc) $gate_y]
     vline [expr {$sign * 100}] $c3(bp2) [expr {$load_y + 0.3}] [list $c3(bp2) $load_y]
 }
@@ -663,7 +711,7 @@ vline 81.64 [expr {$n_base + 1}] $c1(cmt2) [list [expr {$n_base + 2.5}] $c1(cmt2
 track $c1(cmt1) 54.2 84.3
 track $c1(cmt2) 68.2 86.8
 vline 50.0 $gate_n $c1(ib) [list $c1(ib) $gate_n]
-vline 77.3 [expr {$n_base + 10.2}] $c1(vcm) [list $c1(vcm) [expr {$n_base + 10.34}]]
+vline 77.3 [expr {$n_base + 10.2}] $c1(vcm) [list $c1(vcm) [gate_y mq7 top] [expr {$n_base + 10.34}]]
 
 # tail resistor between the two tails
 pad_via 85 44.2 44.8
@@ -754,8 +802,8 @@ pin vdd 1 metal2 $left $rail_p [expr {$left + 1}] [expr {$rail_p + 2.5}]
 pin vss 2 metal2 $left 0 [expr {$left + 1}] $rail_n
 pin ib 3 metal2 $left [expr {$c1(ib) - 0.4}] [expr {$left + 1}] [expr {$c1(ib) + 0.4}]
 pin vcm 4 metal2 $left [expr {$c1(vcm) - 0.4}] [expr {$left + 1}] [expr {$c1(vcm) + 0.4}]
-pin inp 5 metal3 -33.0 0 -32.2 0.8
-pin inn 6 metal3 32.2 0 33.0 0.8
+pin inp 5 metal3 -56.9 0 -56.1 0.8
+pin inn 6 metal3 56.1 0 56.9 0.8
 pin aop 7 metal2 [expr {$right - 1}] [expr {$c2(aop) - 0.4}] $right [expr {$c2(aop) + 0.4}]
 pin aon 8 metal2 [expr {$right - 1}] [expr {$c2(aon) - 0.4}] $right [expr {$c2(aon) + 0.4}]
 track 120.0 112.2 $right

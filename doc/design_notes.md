@@ -62,6 +62,10 @@ source resistance) in the phase order and deadband of the plan, and load each ou
   far under the others) and solves with KLU, which converges by source stepping there. The
   servo's own loop is measured in the 5 mT range with the default solver. No analysis of the
   loop bench uses the transient fallback at any corner.
+- The offset, spin and loop benches still reached some slow_cold operating points only through
+  the fallback, and with the larger pre-amplifier of the offset fix the 5 mT range at -10 mT
+  raw offset landed railed (outputs at 0.005 V and 1.605 V, printed as a failed offset). The
+  cause and fix are under the offset servo below.
 
 ## Bias amplifiers
 
@@ -142,7 +146,9 @@ source resistance) in the phase order and deadband of the plan, and load each ou
 - Seen: the sinks xms1 and xms2 (150 um2 each) contributed 42.7 nT/rtHz each at tt, as much as
   the input pair.
 - Fix: 900 um2 (W=90 L=10) at the same Vdsat, so their flicker share halves and no headroom is
-  taken. They now give 21.5 nT/rtHz each, and the floor is under the stretch limit.
+  taken. They now give 21.5 nT/rtHz each, and the floor is under the stretch limit. After the
+  offset fix below, the noise bench with the drawn core gives 84.0 nT/rtHz at tt: the plate
+  45.0, each input device 39.8 and each sink 20.8 nT/rtHz.
 
 ### Common-mode loop
 - The output common mode is set by the ratio of fold current to tail current, trimmed by the
@@ -156,6 +162,44 @@ source resistance) in the phase order and deadband of the plan, and load each ou
   at fs, 105 C, 1.62 V in a schematic trial. MKT went from W=160 to W=120, which lowers the
   loop's gain. With the drawn core the common-mode loop keeps at least 70 degrees over the
   corners and crossings run (table below).
+
+### Amplifier offset met the plate's contact spread
+- Seen: with the contact spread on the channel's plate, the 30 mismatch samples at tt gave a
+  3-sigma residual offset of 163 uT in both ranges, against 0.03 uT at the tt corner.
+- Cause: the pre-amplifier holds the two read terminals apart by its own input offset, which
+  drives a current through the plate's source conductance. That conductance differs by about
+  0.7 % between the two read orientations, and the chop state follows the orientation, so the
+  spun cycle keeps half the difference as a steady current that looks like a field. The
+  residual of each sample followed the pre-amplifier's input offset at 65.5 uT per mV (static
+  operating points with the same seeds), and did not follow the servo's offset at aop - aon.
+  The input offset had a sigma of 0.82 mV. Of that, 0.69 mV came from the fold degeneration
+  RE1 and RE2 (1.9 % sigma on 5.8 um2, while the fold current is 55 mV per unit of relative
+  error referred to the input) and 0.28 mV from the input pair.
+- Attempt 1 aimed at the servo: its input pair at 320 um2 and its load mirror at 100 um2 a
+  device cut its offset at aop - aon 4.5 times, but the residual at the tt corner rose to 35 uT
+  and the samples were not run. It was reverted, and the term it aimed at is not the one above.
+- Attempt 2: RE1 and RE2 from twelve W=2 L=48.4 strips each (1160 um2), the input pair at
+  W=2000 L=2 (4000 um2 a device), the fold sources at W=1440 L=4, and the replicas of both
+  (MB2, MB13, MQ7) following. The 30 offset samples gave 25.4 uT on the schematics and 30.8 uT
+  with the drawn core (3-sigma, 30.8 uT in both ranges), so the rows are still
+  missed by 3 %. The drawn core adds a mean of +1.9 uT.
+- What is left: paired runs of the same 30 seeds, each with one device group four times
+  larger, put the input pair at about 130 uV of the remaining 140 uV sigma, RE1 and RE2 at
+  34 uV, the fold sources at 24 uV, the sinks at 12 uV and the cascodes at 8 uV. The term that
+  the servo's own offset adds through the pre-amplifier's finite gain is about 27 uV. An input
+  pair of 8000 um2 a device gave 78 uV, but the input capacitance with the plate's and the
+  gate-side switch's resistance makes a pole near 19 MHz at 4000 um2, which already costs the
+  25 mT loop most of the phase margin it lost (61.2 degrees at fast_hot with the drawn core,
+  limit 55), and 6000 um2 gave 57.6 degrees on the schematic.
+- Next attempt: take the amplifier's own offset out of the spun cycle instead of shrinking it.
+  Chopping the input pair and fold a second time, every two phases (the input gates and the
+  fold outputs swapped together), makes the pre-amplifier's offset cancel between the two
+  phases of each orientation, with a second slow loop to hold its output step small. The
+  alternative is a larger pair with the 25 mT range's crossover lowered, which the 1.0 us
+  settling time there leaves room for.
+- Cost of attempt 2: the 25 mT loop's phase margin at fast_hot fell from 75.3 to 63.9 degrees on
+  the schematic and to 61.2 degrees with the drawn core. The noise estimate at tt fell from
+  88.3 to 84.0 nT/rtHz with the drawn core.
 
 ## Offset servo
 
@@ -174,23 +218,19 @@ source resistance) in the phase order and deadband of the plan, and load each ou
 - Fix: the output stage's currents come from a Vgs-over-resistor reference of its own, whose
   drops stay flat over the corners. A 22 um square capacitor on its sense node stops it ringing.
   The reset switch and its dummy are 0.42/4 against their leakage at 105 C, which had held the
-  positive span at 2.8 uA at fs, 105 C, 1.62 V. The span is now at least 9.6 uA in either
+  positive span at 2.8 uA at fs, 105 C, 1.62 V. The span is now at least 10.2 uA in either
   direction at every corner and crossing (rows servo_span and servo_margin).
 
-### Servo offset met the plate's contact spread
-- Seen: with the contact spread on the channel's plate, two mismatch samples at tt gave 22.6 uT
-  and 28.0 uT of residual offset in the 25 mT range, against 0.03 uT at the tt corner.
-- Cause: the servo balances aop - aon at its own input offset times 8 (its attenuator), 40 mV
-  to 94 mV in three samples (schematic op runs). The plate's source resistance differs by about
-  0.7 % between the two read orientations, so that steady offset is demodulated with a 0.7 %
-  imbalance. With the mirror-symmetric plate of the first channel both orientations were equal
-  and this term was zero.
-- First attempt: the servo's input pair at 320 um2 and its load mirror at 100 um2 per device
-  cut aop - aon at balance to 9 mV to 19 mV in the same three samples, but the tt corner's
-  residual went from 0.03 uT to 35 uT, because aop - aon then moved by about 1.2 mV from phase to
-  phase. The cause was not found in the time of this change, so the servo stays as it was and
-  the mismatch rows stand as the README shows. A servo whose offset at aop - aon stays under
-  about 5 mV is the fix still to be made.
+### Operating point of the servo loop at slow_cold
+- Seen: at slow_cold in the 5 mT range with -10 mT raw offset, gmin and source stepping both
+  failed and the transient fallback left the pre-amplifier railed with the servo saturated.
+  Nodesets at the balanced servo voltages, KLU, more iterations and rshunt did not help.
+- Cause: the integrator's amplifier had a first-stage gain of 5 (1 Mohm load), so the DC loop
+  gain through the pre-amplifier and the servo was too large for Newton's method at -40 C.
+  A 4 times smaller load still failed.
+- Fix: RI at L=60 (about 57 kohm), which leaves aop - aon within 0.1 mV of the servo's balance
+  and does not change its crossover (0.31 Hz at slow_cold) or phase margin (90 degrees). Every
+  operating point of the offset, spin and loop benches now converges without the fallback.
 
 ## Drawn core
 
@@ -200,7 +240,7 @@ writes the views under build/layout. The servo, the bias blocks and gap_hold sta
 
 | Cell | Size | Matching |
 |---|---|---|
-| preamp | 306 um x 170 um | input pair in two rows of 40 fingers, ABBA over BAAB, 2-finger dummies at each row end; fold pair in eight 6-finger units ABBA ABBA about RE1 and RE2; sink pair AABBBBAA; halves mirrored about one axis |
+| preamp | 306 um x 288 um | input pair in four rows of 40 fingers, BAAB, ABBA, BAAB, ABBA from the bottom, 2-finger dummies at every row end; fold pair in sixteen 6-finger units, ABBA BAAB over BAAB ABBA, about the RE array; RE1 and RE2 as 24 strips in ABBA order with a dummy at each end; sink pair AABBBBAA; halves mirrored about one axis |
 | spin_matrix | 81.0 um x 35.5 um | one procedure draws a terminal slice and is placed four times; inp and inn groups mirrored in each slice |
 | rfb | 42.8 um x 93.4 um | 20 units in one row between two dummies, p and n units interleaved so both chains and both 25k pairs have their centroid at the row centre |
 
@@ -265,9 +305,15 @@ the slice centres.
   times and the moments the currents come within 2 % of their final values. On the slow ramp at
   fast_hot the current first stayed outside the band for 24.7 us after the crossing, because it
   changed by 2.3 % from 1.62 V to 1.98 V. The core devices of the bias generator went from
-  L = 4 um to L = 8 um at the same W/L, which lowers that change to 1.9 %. At every corner the
-  currents are inside the band before the supply reaches 1.62 V, so the row reads 0 us; the
-  planted start-up fault still prints 1000 us.
+  L = 4 um to L = 8 um at the same W/L, which lowers that change to 1.9 %.
+- That still failed at the crossing ff, 1.98 V, -40 C (54.8 us, a 3.0 % change). Longer PMOS
+  mirrors made it worse (108 us), because the change came from the drains of the K branch and
+  of the PMOS mirror following the supply. Both now sit under cascodes: an lvt NMOS with its
+  gate at vn under the K branch, and lvt PMOS devices with their gates at vp over the mirror
+  and every output. The core mirror went to W=64 so that its Vsg leaves room for them, and R1
+  to L=39.3 so the currents stay within 1.5 % of their former values. The change from 1.62 V to
+  1.98 V is now 0.2 % or less at tt, slow_cold, fast_hot and ff, 1.98 V, -40 C (dc sweeps of the
+  bias generator), and the crossing reads 1.8 us. The planted start-up fault still fails.
 
 ## Corners and crossings
 
@@ -280,36 +326,38 @@ reached 17.9 ohm at ff and 29 ohm at fs (105 C, 1.62 V), the loop bench found no
 there, the range switch was 533 ohm at fs, 1.62 V, -40 C, and several devices of the
 pre-amplifier, the servo and the bias amplifiers were out of saturation.
 
-After the repairs, with the drawn core (`make crossings`):
+After the repairs and the offset fix, with the drawn core (`make crossings`; the margins
+bench as its second command, run by hand after the first stopped on the missed row below):
 
 | Corner | Input impedance, ohm | 5 mT loop gain, dB | Smallest phase margin of the four loops, deg | Smallest Vds - Vdsat, mV (device) |
 |---|---|---|---|---|
-| tt | 0.43 | 57.7 | 77.0 | 96 (xcore.xamp.xmf2) |
-| slow_cold | 0.67 | 50.4 | 82.6 | 64 (xcore.xamp.xmf1) |
-| fast_hot | 0.42 | 60.9 | 70.1 | 61 (xcore.xamp.xmc3) |
-| ff_hot_lowv | 1.13 | 52.2 | 70.8 | 75 (xcore.xamp.xmc3) |
-| ff_hot_lowv_rhigh | 0.77 | 55.6 | 79.5 | 76 (xcore.xamp.xms1) |
-| ss_hot_lowv | 0.73 | 55.9 | 79.0 | 99 (xcore.xamp.xmf1) |
-| ss_cold_rlow | 0.43 | 54.4 | 72.6 | 72 (xcore.xservo.xmb5) |
-| ff_cold_highv | 0.51 | 52.9 | 81.6 | 75 (xcore.xamp.xmf2) |
-| sf_cold_lowv | 0.72 | 50.0 | 84.5 | 65 (xcore.xamp.xmf1) |
-| fs_cold_lowv | 0.60 | not run | not run | 74 (xcore.xamp.xmf2) |
-| sf_hot_lowv | 0.76 | not run | not run | 54 (xcore.xamp.xmc4) |
-| fs_hot_lowv | 2.34 | not run | not run | 70 (xcore.xamp.xmc2) |
+| tt | 0.36 | 59.2 | 71.6 | 88 (xbias.xm2b) |
+| slow_cold | 0.56 | 51.9 | 79.8 | 70 (xcore.xamp.xmf1) |
+| fast_hot | 0.36 | 62.3 | 61.2 | 63 (xcore.xamp.xmc3) |
+| ff_hot_lowv | 0.96 | 53.6 | 59.1 | 73 (xcore.xamp.xmc4) |
+| ff_hot_lowv_rhigh | 0.64 | 57.1 | 74.2 | 76 (xcore.xamp.xms1) |
+| ss_hot_lowv | 0.60 | 57.6 | 72.6 | 78 (xbias.xm2b) |
+| ss_cold_rlow | 0.35 | 56.0 | 69.1 | 71 (xcore.xservo.xmb5) |
+| ff_cold_highv | 0.45 | 54.0 | 78.9 | 75 (xcore.xamp.xms1) |
+| sf_cold_lowv | 0.59 | 51.5 | 82.3 | 70 (xcore.xamp.xmf1) |
+| fs_cold_lowv | 0.51 | 52.7 | 76.0 | 79 (xlo.xm3) |
+| sf_hot_lowv | 0.63 | 57.3 | 59.8 | 55 (xcore.xamp.xmc4) |
+| fs_hot_lowv | 1.99 | 47.2 | 54.4 | 66 (xcore.xamp.xmc2) |
 
 Every analog device keeps at least 54 mV of Vds - Vdsat at every corner and crossing, at the
 static operating point of phase 1 in the 5 mT range (schematic, margins bench). The input
-impedance stays under 2.4 ohm, and the 5 mT loop gain at or above 50 dB. The four loops at fs_cold_lowv, sf_hot_lowv and
-fs_hot_lowv, and the switch and start-up benches at the nine crossings, come from a second run
-of the same configuration: the smallest phase margins there are 70.5 degrees (pre-amplifier),
-67.7 degrees (common mode), 69.0 degrees (low side) and 78.4 degrees (high side). The gate-side
-and feedback-side switches reach 296 ohm and 146 ohm at fs, 1.62 V, -40 C, inside their 300 ohm
-and 150 ohm budgets with little room, and the range switch 351 ohm. The servo bench at every
-corner and crossing (its design runs) gave a span of at least 9.6 uA.
+impedance stays under 2.0 ohm. The gate-side and feedback-side switches reach 296 ohm and
+146 ohm at fs, 1.62 V, -40 C, inside their 300 ohm and 150 ohm budgets with little room, and
+the range switch 351 ohm. The servo keeps a span of at least 10.2 uA and 71 mV of device margin
+at every corner and crossing, and the start-up bench reads at most 1.8 us (ff, 1.98 V, -40 C,
+which read 54.8 us before the bias generator's cascodes).
 
-One crossing still fails: at ff, 1.98 V, -40 C the start-up bench reads 54.8 us on the 1 ms
-ramp, because the bias current still changes by more than 2 % between the 1.62 V crossing and
-the end of the ramp at that corner. It is listed in signoff/pending (startup_ff_cold).
+One crossing fails: at fs, 1.62 V, 105 C the pre-amplifier's 25 mT loop has 54.4 degrees of
+phase margin against 55, where it had 70.5 degrees before the larger input pair of the offset
+fix. The common-mode loop has 58.5 degrees there, and the 5 mT loop gain is 47.2 dB. The input
+pole that costs this margin is the one the next offset attempt has to deal with, so it is
+listed in signoff/pending (crossing_pm_preamp) and taken with that attempt.
+
 ## Run times
 
 Plan review R6 asks for the CPU time of one offset run and the wall time of CI.
