@@ -24,10 +24,10 @@ four phases of 25 us, and the output chopper demodulates the Hall signal. Two ra
 ## Results
 
 The figures below come from the `.ci/run` of this tree on a clean clone (`signoff run` of
-signoff/ladvane.toml and signoff/readout_core.toml). The channel's verdict is SIGNOFF FAIL
-until the rows and parts in `signoff/pending` are done; CI passes because every failing item is
-listed there. In the channel benches the drawn leaves (preamp, spin_matrix, rfb) are their
-extracted netlists: Magic's capacitance-only extraction with each device's parallel fingers
+signoff/ladvane.toml and signoff/readout_core.toml, 26 min 38 s wall on 8 cores). The channel's
+verdict is SIGNOFF OPEN: every failing row and part is listed in `signoff/pending`, so CI
+passes, and nothing of the channel is signed off until those are done. In the channel benches
+the drawn leaves (preamp, spin_matrix, rfb) are their extracted netlists: Magic's capacitance-only extraction with each device's parallel fingers
 joined by scripts/merge_fingers.py. The bias generator, both bias amplifiers, gap_hold and the
 offset servo are xschem schematics with estimated wire loads and junction areas. Each value is
 the worst over tt, slow_cold and fast_hot, or the 3-sigma of 30 fixed-seed mismatch samples at

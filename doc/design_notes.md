@@ -191,15 +191,35 @@ source resistance) in the phase order and deadband of the plan, and load each ou
   gate-side switch's resistance makes a pole near 19 MHz at 4000 um2, which already costs the
   25 mT loop most of the phase margin it lost (61.2 degrees at fast_hot with the drawn core,
   limit 55), and 6000 um2 gave 57.6 degrees on the schematic.
-- Next attempt: take the amplifier's own offset out of the spun cycle instead of shrinking it.
-  Chopping the input pair and fold a second time, every two phases (the input gates and the
-  fold outputs swapped together), makes the pre-amplifier's offset cancel between the two
-  phases of each orientation, with a second slow loop to hold its output step small. The
-  alternative is a larger pair with the 25 mT range's crossover lowered, which the 1.0 us
-  settling time there leaves room for.
+- Next attempt: a larger input pair, with lead capacitors that take the input pole's phase
+  back (below). Schematic trials with ideal capacitors across each 25k pair: an input pair of
+  8000 um2 a device (W=4000 L=2) gave 59.7 degrees at fast_hot and 50.6 degrees at fs, 1.62 V,
+  105 C with 0.2 pF, and 67.7 and 57.7 degrees with 0.4 pF, so it needs about 0.6 pF. The
+  other way is to take the amplifier's offset out of the spun cycle: chopping the input pair
+  and fold a second time, every two phases, cancels it between the two phases of each
+  orientation, with a second slow loop to hold its output step small.
 - Cost of attempt 2: the 25 mT loop's phase margin at fast_hot fell from 75.3 to 63.9 degrees on
-  the schematic and to 61.2 degrees with the drawn core. The noise estimate at tt fell from
-  88.3 to 84.0 nT/rtHz with the drawn core.
+  the schematic and to 61.2 degrees with the drawn core, and to 54.4 degrees at fs, 1.62 V,
+  105 C, under its limit. The noise estimate at tt fell from 88.3 to 84.0 nT/rtHz with the
+  drawn core.
+
+### Input pole of the summing nodes
+- Seen: after the offset fix the 25 mT loop had 61.2 degrees at fast_hot and 54.4 degrees at
+  the crossing fs, 1.62 V, 105 C (drawn core, limit 55).
+- Cause: the 4000 um2 input devices put their gate capacitance behind the plate's source
+  resistance and the gate-side switch, a pole a few times above the 25 mT loop's 6 MHz
+  crossover. A 6000 um2 pair lost 6 degrees more.
+- Tried: a 0.3 pF MIM capacitor across each side's 25k pair in rfb (top plate on midp and midn,
+  bottom plate on the amplifier output), whose zero sits near that pole. On the schematics the
+  25 mT loop then had 75.3 degrees at fast_hot and 68.1 degrees at fs, 1.62 V, 105 C. Drawn
+  beside the resistor row, the cell passed DRC and LVS, and `signoff run
+  signoff/readout_core.toml` passed with 74.5 degrees for the core alone at fast_hot.
+- Why it is not in: in the channel run with it, the operating points of mismatch samples 1 and
+  13 landed on latched solutions (aon at 1.556 V in one, both outputs near 0.1 V in the other)
+  and printed failed offsets, although the capacitors change nothing at DC. Only the extracted
+  netlist's node order and parasitics differed, so the samples' operating points hang on the
+  path Newton's method takes. The capacitors wait until the operating point is made robust
+  (listed as sample_operating_point), and the crossing stays listed.
 
 ## Offset servo
 
@@ -242,7 +262,7 @@ writes the views under build/layout. The servo, the bias blocks and gap_hold sta
 |---|---|---|
 | preamp | 306 um x 288 um | input pair in four rows of 40 fingers, BAAB, ABBA, BAAB, ABBA from the bottom, 2-finger dummies at every row end; fold pair in sixteen 6-finger units, ABBA BAAB over BAAB ABBA, about the RE array; RE1 and RE2 as 24 strips in ABBA order with a dummy at each end; sink pair AABBBBAA; halves mirrored about one axis |
 | spin_matrix | 81.0 um x 35.5 um | one procedure draws a terminal slice and is placed four times; inp and inn groups mirrored in each slice |
-| rfb | 42.8 um x 93.4 um | 20 units in one row between two dummies, p and n units interleaved so both chains and both 25k pairs have their centroid at the row centre |
+| rfb | 75.7 um x 93.4 um | 20 units in one row between two dummies, p and n units interleaved so both chains and both 25k pairs have their centroid at the row centre; the two 0.3 pF lead capacitors mirrored on either side of the row |
 
 ### Read-only track resistance
 Each terminal's pin is a metal3 pad at the top edge of its slice. The sense track leaves the pad
@@ -364,10 +384,12 @@ Plan review R6 asks for the CPU time of one offset run and the wall time of CI.
 
 | Run | Time |
 |---|---|
-| One offset transient of 200 us at tt, extracted core with joined fingers, 50 ns maximum step | 64 s |
-| The same with Magic's extraction as it is, 20 ns maximum step | 256 s (95 s on the schematics) |
-| Offset bench, a corner (4 transients) or a mismatch sample (2 transients, -10 mT only) | about 5 min or 2.5 min |
-| Whole `.ci/run` on a clean clone with an empty HOME, 8 cores | 18 min 52 s wall, 118 min CPU |
+| One offset transient of 200 us at tt, extracted core with joined fingers, 50 ns maximum step, before the offset fix | 64 s |
+| The same with Magic's extraction as it is, 20 ns maximum step, before the offset fix | 256 s (95 s on the schematics) |
+| Offset bench, a corner (4 transients) or a mismatch sample (2 transients, -10 mT only), before the offset fix | about 5 min or 2.5 min |
+| Whole `.ci/run` on a clean clone with an empty HOME, 8 cores, before the offset fix | 18 min 52 s wall, 118 min CPU |
+| Whole `.ci/run` on a clean clone with an empty HOME, 8 cores, with the larger drawn pre-amplifier | 26 min 38 s wall (CPU time not recorded) |
 
 The offset bench's transients set a maximum step of 50 ns, and the spin bench keeps 20 ns for
-its settling figures. On a 2-core machine the whole run would take about an hour.
+its settling figures. The larger pre-amplifier's extracted netlist made the channel benches
+slower, and CI now leaves under 4 minutes of the 30-minute budget on 8 cores.
