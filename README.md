@@ -24,7 +24,7 @@ four phases of 25 us, and the output chopper demodulates the Hall signal. Two ra
 ## Results
 
 The figures below come from the `.ci/run` of this tree on a clean clone (`signoff run` of
-signoff/ladvane.toml and signoff/readout_core.toml, 26 min 38 s wall on 8 cores). The channel's
+signoff/ladvane.toml and signoff/readout_core.toml, 23 min 3 s wall on 8 cores). The channel's
 verdict is SIGNOFF OPEN: every failing row and part is listed in `signoff/pending`, so CI
 passes, and nothing of the channel is signed off until those are done. In the channel benches
 the drawn leaves (preamp, spin_matrix, rfb) are their extracted netlists: Magic's capacitance-only extraction with each device's parallel fingers

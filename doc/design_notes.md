@@ -388,8 +388,8 @@ Plan review R6 asks for the CPU time of one offset run and the wall time of CI.
 | The same with Magic's extraction as it is, 20 ns maximum step, before the offset fix | 256 s (95 s on the schematics) |
 | Offset bench, a corner (4 transients) or a mismatch sample (2 transients, -10 mT only), before the offset fix | about 5 min or 2.5 min |
 | Whole `.ci/run` on a clean clone with an empty HOME, 8 cores, before the offset fix | 18 min 52 s wall, 118 min CPU |
-| Whole `.ci/run` on a clean clone with an empty HOME, 8 cores, with the larger drawn pre-amplifier | 26 min 38 s wall (CPU time not recorded) |
+| Whole `.ci/run` on a clean clone with an empty HOME, 8 cores, with the larger drawn pre-amplifier | 26 min 38 s and 23 min 3 s wall in two runs (CPU time not recorded) |
 
 The offset bench's transients set a maximum step of 50 ns, and the spin bench keeps 20 ns for
 its settling figures. The larger pre-amplifier's extracted netlist made the channel benches
-slower, and CI now leaves under 4 minutes of the 30-minute budget on 8 cores.
+slower, and CI now leaves 3 to 7 minutes of the 30-minute budget on 8 cores.
