@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 20 1980 0 1 {name=l43 lab=bt}
 C {devices/lab_pin.sym} -20 1950 0 0 {name=l44 lab=bp2}
 C {devices/lab_pin.sym} 20 1920 0 1 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 20 1950 0 1 {name=l46 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2120 0 0 {name=MB13 W=80 L=2 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2120 0 0 {name=MB13 W=160 L=2 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 2090 0 1 {name=l47 lab=bt}
 C {devices/lab_pin.sym} -20 2120 0 0 {name=l48 lab=vcm}
 C {devices/lab_pin.sym} 20 2150 0 1 {name=l49 lab=btd}
@@ -119,18 +119,18 @@ C {devices/lab_pin.sym} 1180 250 0 0 {name=l75 lab=cmc}
 C {devices/lab_pin.sym} 1220 280 0 1 {name=l76 lab=vss}
 C {devices/lab_pin.sym} 1220 250 0 1 {name=l77 lab=vss}
 T {CM share of the tail} 1290 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 420 0 0 {name=M1 W=2000 L=2 nf=80 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 420 0 0 {name=M1 W=4000 L=2 nf=160 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 390 0 1 {name=l78 lab=x1}
 C {devices/lab_pin.sym} 1180 420 0 0 {name=l79 lab=inp}
 C {devices/lab_pin.sym} 1220 450 0 1 {name=l80 lab=tail}
 C {devices/lab_pin.sym} 1220 420 0 1 {name=l81 lab=vss}
-T {4000 um2, offset against the plate's contact spread} 1290 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 590 0 0 {name=M2 W=2000 L=2 nf=80 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {8000 um2, offset against the plate's contact spread} 1290 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 590 0 0 {name=M2 W=4000 L=2 nf=160 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 560 0 1 {name=l82 lab=x2}
 C {devices/lab_pin.sym} 1180 590 0 0 {name=l83 lab=inn}
 C {devices/lab_pin.sym} 1220 620 0 1 {name=l84 lab=tail}
 C {devices/lab_pin.sym} 1220 590 0 1 {name=l85 lab=vss}
-T {4000 um2, offset against the plate's contact spread} 1290 570 0 0 0.2 0.2 {}
+T {8000 um2, offset against the plate's contact spread} 1290 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 760 0 0 {name=RE1 W=2 L=48.4 model=res_high_po spiceprefix=X mult=12}
 C {devices/lab_pin.sym} 1200 730 0 1 {name=l86 lab=vdd}
 C {devices/lab_pin.sym} 1200 790 0 1 {name=l87 lab=rx1}
@@ -250,7 +250,7 @@ C {devices/lab_pin.sym} 3620 900 0 1 {name=l164 lab=cmt2}
 C {devices/lab_pin.sym} 3580 930 0 0 {name=l165 lab=ib}
 C {devices/lab_pin.sym} 3620 960 0 1 {name=l166 lab=vss}
 C {devices/lab_pin.sym} 3620 930 0 1 {name=l167 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3600 1100 0 0 {name=RQ W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3600 1100 0 0 {name=RQ W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3600 1070 0 1 {name=l168 lab=cmt1}
 C {devices/lab_pin.sym} 3600 1130 0 1 {name=l169 lab=cmt2}
 C {devices/lab_pin.sym} 3580 1100 0 0 {name=l170 lab=vss}
@@ -276,7 +276,7 @@ C {devices/lab_pin.sym} 3620 1810 0 1 {name=l183 lab=cmo}
 C {devices/lab_pin.sym} 3580 1780 0 0 {name=l184 lab=cmp}
 C {devices/lab_pin.sym} 3620 1750 0 1 {name=l185 lab=vdd}
 C {devices/lab_pin.sym} 3620 1780 0 1 {name=l186 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 1950 0 0 {name=MQ7 W=160 L=2 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 1950 0 0 {name=MQ7 W=320 L=2 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3620 1920 0 1 {name=l187 lab=cmo}
 C {devices/lab_pin.sym} 3580 1950 0 0 {name=l188 lab=vcm}
 C {devices/lab_pin.sym} 3620 1980 0 1 {name=l189 lab=cmd}

@@ -155,3 +155,11 @@ C {devices/capa.sym} 200 1300 0 0 {name=Cmidn m=1 value=10f lvs_ignore=open}
 C {devices/lab_pin.sym} 200 1270 0 0 {name=l108 lab=midn}
 C {devices/lab_pin.sym} 200 1330 0 0 {name=l109 lab=vss}
 T {estimated wire loads} -400 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 100 0 0 {name=CLP model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 70 0 1 {name=l110 lab=midp}
+C {devices/lab_pin.sym} 1800 130 0 1 {name=l111 lab=aop}
+T {lead zero on the input pole; bottom plate on the output} 1890 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 270 0 0 {name=CLN model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 240 0 1 {name=l112 lab=midn}
+C {devices/lab_pin.sym} 1800 300 0 1 {name=l113 lab=aon}
+T {lead zero on the input pole; bottom plate on the output} 1890 250 0 0 0.2 0.2 {}
