@@ -210,7 +210,7 @@ load $cell
 # hanging from the vdd rail, and the fold sources between that rail and the top one. The core is
 # mirrored about x = 0, side 1 left and side 2 right.
 set left -157.0
-set right 149.0
+set right 150.0
 set rail_n 2.5             ;# top of the bottom vss rail
 set rail_t 39.5            ;# top of the middle vss rail
 set rail_p 220.64          ;# bottom of the lower vdd rail
@@ -224,32 +224,34 @@ set p_base [expr {$rail_p - 0.36}]
 set f_base [expr {$rail_p + 2.86}]
 
 # channel tracks
-array set c1 {ib 27.2 vcm 28.5 bns 29.8 cmt1 29.8 bnc 31.1 cmt2 31.1 bp 32.4 bpc 33.7 bp2 35.0}
+array set c1 {ib 27.2 vcm 28.5 bns 29.8 cmt1 29.8 bnc 31.1 cmt2 31.1 bp 32.4 vsense 32.4 bpc 33.7 bp2 35.0}
 array set c2 {bt 65.2 bnc 66.5 cmc 67.8 aon 69.1 aop 70.4}
 array set c3 {bp 181.34 bpc 182.64 bp2 183.94}
 
 # INPUT PAIR
-# Four rows of 20 finger pairs, BAAB and ABBA alternating from the bottom, with dummies tied to vss
+# Four rows of 40 finger pairs, BAAB and ABBA alternating from the bottom, with dummies tied to vss
 # at both ends of every row.
+set pair_nf 80
+set dummy_x [expr {$pair_nf * 2.29 / 2 + 3.43}]  ;# dummies share the row's ring side
 set row_ys {}
 foreach row {0 1 2 3} order {BAAB ABBA BAAB ABBA} ring_bar {viagb none none viagt} {
     set y [expr {$pair_y + $row * $pair_pitch}]
     lappend row_ys $y
     set strips {}
     set gates {}
-    for {set j 0} {$j < 20} {incr j} {
+    for {set j 0} {$j < $pair_nf / 2} {incr j} {
         set side [string index $order [expr {$j % 4}]]
         lappend strips tail [expr {$side eq "A" ? "x1" : "x2"}]
         lappend gates {*}[repeat 2 [expr {$side eq "A" ? "inp" : "inn"}]]
     }
     lappend strips tail
-    mos pair_$row nfet_01v8_lvt 25 2 40 0 $y both $strips $gates $ring_bar
+    mos pair_$row nfet_01v8_lvt 25 2 $pair_nf 0 $y both $strips $gates $ring_bar
 
     # Inner rows have no ring bar, so every dummy ties its strips and gates along the bottom contact
     # row to a bar on its outer ring side.
     foreach sign {-1 1} outer {viagl viagr} {
         set name dummy_${row}_[expr {$sign < 0 ? "left" : "right"}]
-        set x [expr {$sign * 49.23}]
+        set x [expr {$sign * $dummy_x}]
         mos $name nfet_01v8_lvt 25 2 2 $x $y both {vss vss vss} {vss vss} [concat $ring_bar $outer]
         rect metal1 [expr {$x - $sign * 2.405}] [expr {[bottom $name] - 0.52}] \
             [expr {$x + $sign * 2.975}] [expr {[bottom $name] + 0.3}]
@@ -257,18 +259,18 @@ foreach row {0 1 2 3} order {BAAB ABBA BAAB ABBA} ring_bar {viagb none none viag
     # the generator stops each ring bar short of the shared ring side
     if {$ring_bar ne "none"} {
         set edge [expr {$ring_bar eq "viagb" ? [bottom pair_$row] - 0.9 : [top pair_$row] + 0.67}]
-        rect metal1 -51.0 $edge 51.0 [expr {$edge + 0.23}]
+        rect metal1 [expr {-$dummy_x - 1.77}] $edge [expr {$dummy_x + 1.77}] [expr {$edge + 0.23}]
     }
     bar pair_$row x1 [expr {$y + 5}] [expr {$y + 10}]
     bar pair_$row tail [expr {$y - 2.5}] [expr {$y + 2.5}]
     bar pair_$row x2 [expr {$y - 10}] [expr {$y - 5}]
-    gate_bar pair_$row top inp -57.0
-    gate_bar pair_$row bottom inn {} 57.0
+    gate_bar pair_$row top inp
+    gate_bar pair_$row bottom inn
 }
 # each side bar stops short of the shared ring side, so one strap joins them down to row 0
 foreach sign {-1 1} {
-    rect metal1 [expr {$sign * 51.975}] [expr {[bottom pair_0] - 0.9}] \
-        [expr {$sign * 52.205}] [expr {[top pair_3] + 0.9}]
+    rect metal1 [expr {$sign * ($dummy_x + 2.745)}] [expr {[bottom pair_0] - 0.9}] \
+        [expr {$sign * ($dummy_x + 2.975)}] [expr {[top pair_3] + 0.9}]
 }
 
 # ROW T
@@ -320,7 +322,7 @@ tie mb8 vss
 bar mb8 bns [expr {$n_base + 8}] [expr {$n_base + 11}]
 gate_bar mb8 top bns {} -132.6
 
-mos mb13 nfet_01v8_lvt 20 2 4 [next 4 2] [expr {$n_base + 10}] top [alternate 4 btd bt] [repeat 4 vcm]
+mos mb13 nfet_01v8_lvt 20 2 8 [next 8 2] [expr {$n_base + 10}] top [alternate 8 btd bt] [repeat 8 vcm]
 bar mb13 btd [expr {$n_base + 1}] [expr {$n_base + 4}]
 gate_bar mb13 top vcm
 
@@ -338,7 +340,7 @@ foreach {name nf drain gate} {mb1 5 bp ib mb3 4 bpc ib mb0 4 ib ib mb5 4 bp2 ib}
     bar $name $drain [expr {$n_base + 0.5}] [expr {$n_base + 1.5}]
     gate_bar $name top $gate
 }
-rect metal2 [strip_x mb13 4] [expr {$n_base + 1}] [strip_x mb12 1] [expr {$n_base + 1.5}]
+rect metal2 [strip_x mb13 8] [expr {$n_base + 1}] [strip_x mb12 1] [expr {$n_base + 1.5}]
 lassign [pad_row mb1 top] y1 y2
 rect metal2 [gate_x mb1 0] $y1 [gate_x mb5 3] $y2
 
@@ -367,6 +369,13 @@ bar mq7 cmo [expr {$n_base + 6}] [expr {$n_base + 9}] {} 112.8
 gate_bar mq1 top vsense
 gate_bar mq2 top vcm
 gate_bar mq7 top vcm 77.0
+
+# MQ7 has a second unit of eight fingers in row T, between the tail resistor and the cmo vertical
+mos mq7b nfet_01v8_lvt 20 2 8 98.0 [expr {$t_base + 10}] top [alternate 8 cmd cmo] [repeat 8 vcm]
+bar mq7b cmd [expr {$t_base + 1}] [expr {$t_base + 4}]
+bar mq7b cmo [expr {$t_base + 6}] [expr {$t_base + 9}] {} 112.8
+gate_bar mq7b top vcm 77.0
+vline 95.0 [expr {$n_base + 2}] [expr {$t_base + 3}] [list [expr {$n_base + 2.5}] [expr {$t_base + 2.5}]]
 
 # mq6 mirrors MKT, so its fingers share MKT's width bin (7 um and up)
 mos mq6 nfet_01v8 7.62 1 5 [next 6 1 1.5] [expr {$n_base + 3.81}] top [alternate 5 vss cmd] [repeat 5 cmo]
@@ -530,13 +539,14 @@ set rz [generate res_high_po_1p41 w 1.1 l 0.51 guard 0]
 place $rz xrz1 -62.7 [expr {$rail_p - 19.25}]
 place $rz xrz2 62.7 [expr {$rail_p - 19.25}]
 
-# sense capacitors, mirrored so the top plates open to the right
+# sense capacitors above the sense resistors, top plates open to the left
 set cs [generate cap_mim_m3_1 w 16 l 16]
-place $cs xcs1 100 82 h
-place $cs xcs2 100 100 h
+set cs_x 141.0
+place $cs xcs1 $cs_x 130
+place $cs xcs2 $cs_x 148
 
-set rq [generate res_high_po_0p35 l 13 viagb 100]
-place $rq xrq 85 52
+set rq [generate res_high_po_0p35 l 22 viagb 100]
+place $rq xrq 85 54.2
 
 # Sense resistors: five series units each, ABBAABBAAB between dummies. Units of 100.16 um give
 # 500.8 um against 500.81 in the schematic; a length that splits exactly would need 61 units.
@@ -633,8 +643,7 @@ set stub [expr {$rail_p - 4.5}]
 set gate_y [gate_y mb6 bottom]
 vline [strip_x mb6 1] $c1(bp2) [expr {$stub + 1.5}] [list $c1(bp2) $c3(bp2) $gate_y $stub]
 vline [strip_x mb6 3] $c1(bns) [expr {$stub + 1.5}] [list $c1(bns) $stub]
-vline [strip_x mb6 5] [expr {$n_base + 2.2}] [expr {$stub + 1.5}] \
-    [list [expr {$n_base + 2.34}] [expr {$n_base + 7.5}] $c2(bt) $stub]
+vline [strip_x mb6 5] [expr {$n_base + 6}] [expr {$stub + 1.5}] [list [expr {$n_base + 7.5}] $c2(bt) $stub]
 vline [strip_x mb6 7] $c1(bnc) [expr {$stub + 1.5}] [list $c1(bnc) $c2(bnc) $stub]
 
 set gate_y [gate_y mb2 bottom]
@@ -711,33 +720,33 @@ vline 81.64 [expr {$n_base + 1}] $c1(cmt2) [list [expr {$n_base + 2.5}] $c1(cmt2
 track $c1(cmt1) 54.2 84.3
 track $c1(cmt2) 68.2 86.8
 vline 50.0 $gate_n $c1(ib) [list $c1(ib) $gate_n]
-vline 77.3 [expr {$n_base + 10.2}] $c1(vcm) [list $c1(vcm) [gate_y mq7 top] [expr {$n_base + 10.34}]]
+vline 77.3 [expr {$n_base + 10.2}] [expr {[gate_y mq7b top] + 0.2}] \
+    [list $c1(vcm) [gate_y mq7 top] [expr {$n_base + 10.34}] [gate_y mq7b top]]
 
 # tail resistor between the two tails
-pad_via 85 44.2 44.8
-rect metal2 83.7 44.2 85.0 44.8
-vline 84.0 $c1(cmt1) 44.8 [list $c1(cmt1) 44.5]
-pad_via 85 59.2 59.8
-rect metal2 85.0 59.2 86.8 59.8
-vline 86.5 $c1(cmt2) 59.8 [list $c1(cmt2) 59.5]
-rect metal1 84.0 [expr {$rail_t - 0.2}] 86.0 42.9
+pad_via 85 41.9 42.5
+rect metal2 83.7 41.9 85.0 42.5
+vline 84.0 $c1(cmt1) 42.5 [list $c1(cmt1) 42.2]
+pad_via 85 65.9 66.5
+rect metal2 85.0 65.9 86.8 66.5
+vline 86.5 $c1(cmt2) 66.5 [list $c1(cmt2) 66.2]
+rect metal1 84.0 [expr {$rail_t - 0.2}] 86.0 40.6
 
 # vdd to the sense follower drain, cmp and cmo to the load
 vline 70.2 [expr {$n_base + 6}] [expr {$rail_p + 2.5}] [list [expr {$n_base + 7.5}] [expr {$rail_p + 1.25}]]
 vline 78.7 [expr {$n_base + 6}] [expr {$rail_p - 1.5}] [list [expr {$n_base + 7.5}] [expr {$rail_p - 2.5}]]
-vline 112.5 [expr {$n_base + 6}] [expr {$rail_p - 5}] [list [expr {$n_base + 7.5}] 120.0 [expr {$rail_p - 6}]]
+vline 112.5 [expr {$n_base + 6}] [expr {$rail_p - 5}] \
+    [list [expr {$n_base + 7.5}] [expr {$t_base + 7.5}] 120.0 [expr {$rail_p - 6}]]
 
-# sense node: resistor string, both capacitor bottom plates, follower gate
-vline 73.5 [expr {$n_base + 10.2}] 84.6 [list [expr {$n_base + 10.34}] 84.3]
-rect metal2 73.2 84.0 92.55 84.6
-via2 91.75 84.0 92.55 84.6
-rect metal3 91.07 90.0 108.93 92.0
-via2 91.75 106.35 92.55 106.85
+# sense node: follower gate through channel C1, resistor string, both capacitor bottom plates
+vline 73.5 [expr {$n_base + 10.2}] $c1(vsense) [list [expr {$n_base + 10.34}] $c1(vsense)]
+track $c1(vsense) 73.2 133.6
+rect metal3 [expr {$cs_x - 8.93}] 138.0 [expr {$cs_x + 8.93}] 140.0
 
 # capacitor top plates from the output verticals
-foreach {net x y} {aop 130.2 82 aon 126.0 100} {
+foreach {net x y} {aop 130.2 130 aon 126.0 148} {
     via3 [expr {$x - 0.3}] [expr {$y - 0.4}] [expr {$x + 0.3}] [expr {$y + 0.4}]
-    rect metal4 108.0 [expr {$y - 0.4}] [expr {$x + 0.3}] [expr {$y + 0.4}]
+    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.4}] [expr {$cs_x - 8.0}] [expr {$y + 0.4}]
 }
 
 # SENSE RESISTORS
@@ -776,7 +785,8 @@ rect metal2 [expr {[unit_x 1] - 0.2}] $y [expr {[unit_x 1] + 0.2}] [expr {$n_bas
 rect metal2 133.0 [expr {$n_base + 5.3}] [expr {[unit_x 1] + 0.2}] [expr {$n_base + 6.8}]
 set y [expr {$rs_high - 1.2}]
 pad_via [unit_x 9] $y [expr {$y + 0.5}]
-rect metal2 91.75 $y [unit_x 9] [expr {$y + 0.5}]
+rect metal2 133.0 $y [unit_x 9] [expr {$y + 0.5}]
+vline 133.3 $c1(vsense) 122.3 [list $c1(vsense) [expr {$y + 0.25}]]
 
 # OUTPUT CHOPPER
 set y [bottom msn_a]

@@ -42,9 +42,9 @@ proc via {x y {w 0.26} {h 0.26}} {
     rect via1 [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
 }
 
-proc place {dev name x y} {
+proc place {dev name x y {orient {}}} {
     box 0 0 0 0
-    getcell $dev child 0 0 parent ${x}um ${y}um
+    getcell $dev {*}$orient child 0 0 parent ${x}um ${y}um
     identify $name
 }
 
@@ -61,6 +61,7 @@ set wide_bn [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 0.15 
 set wide_bp [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 1 topc 1 botc 0 viagr 100]
 set wide_dn [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 topc 1 botc 0 viagl 100]
 set wide_dp [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 4 l 0.15 nf 1 topc 1 botc 0 viagr 100]
+set lead [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 21 l 21]
 
 load $cell
 place $units xunits 0 0
@@ -76,6 +77,13 @@ place $wide_bn xwide_bn $x_bn [expr {$gate_y - 0.505}]
 place $wide_bp xwide_bp $x_bp [expr {$gate_y - 1.025}]
 place $wide_dn xwide_dn $x_dn [expr {$gate_y - 1.005}]
 place $wide_dp xwide_dp $x_dp [expr {$gate_y - 2.025}]
+
+# Both lead capacitors are turned the same way, which puts the generator's bottom-plate strap at the
+# south end and leaves a plain plate edge facing the row on either side.
+set lead_x 34.1
+set lead_y 35.47  ;# plates centred at 36.2, level with both sides' track pairs
+place $lead xclp -$lead_x $lead_y 90
+place $lead xcln $lead_x $lead_y 90
 
 # TRACKS AND RAILS
 set index 0
@@ -207,6 +215,27 @@ rect metal2 [expr {$x_on - 0.2}] [expr {$drain_y - 0.16}] [expr {$x_on + 0.2}] [
 set gate_lead [expr {$switch_x - $range_half - 1.165}]
 rect metal2 [expr {-$gate_lead - 0.33}] [expr {$wide_on_y - 0.2}] [expr {$gate_lead + 0.33}] [expr {$wide_on_y + 0.2}]
 
+# LEAD CAPACITORS
+# The n side is the mirror of the p side, so both capacitors get the same length of every layer.
+set plate_inner [expr {$lead_x - 10.7}]  ;# bottom plate edge toward the row
+set top_via 22.0
+set bottom_via 22.9
+foreach {sign bottom_net top_net} {-1 aop midp 1 aon midn} {
+    set X [list apply {{sign dx} {expr {$sign * $dx}}} $sign]
+
+    set y $track_y($bottom_net)
+    rect metal2 [{*}$X $track_half] [expr {$y - 0.2}] [{*}$X [expr {$bottom_via + 0.2}]] [expr {$y + 0.2}]
+    rect metal3 [{*}$X [expr {$bottom_via - 0.2}]] [expr {$y - 0.2}] [{*}$X [expr {$plate_inner + 0.2}]] [expr {$y + 0.2}]
+    rect via2 [{*}$X [expr {$bottom_via - 0.14}]] [expr {$y - 0.14}] [{*}$X [expr {$bottom_via + 0.14}]] [expr {$y + 0.14}]
+
+    set y $track_y($top_net)
+    rect metal2 [{*}$X $track_half] [expr {$y - 0.2}] [{*}$X [expr {$top_via + 0.25}]] [expr {$y + 0.2}]
+    rect metal3 [{*}$X [expr {$top_via - 0.25}]] [expr {$y - 0.25}] [{*}$X [expr {$top_via + 0.25}]] [expr {$y + 0.25}]
+    rect via2 [{*}$X [expr {$top_via - 0.14}]] [expr {$y - 0.14}] [{*}$X [expr {$top_via + 0.14}]] [expr {$y + 0.14}]
+    rect via3 [{*}$X [expr {$top_via - 0.16}]] [expr {$y - 0.16}] [{*}$X [expr {$top_via + 0.16}]] [expr {$y + 0.16}]
+    rect metal4 [{*}$X [expr {$top_via - 0.2}]] [expr {$y - 0.2}] [{*}$X [expr {$plate_inner + 2.0}]] [expr {$y + 0.2}]
+}
+
 # PORTS
 port_label vdd 1 metal2 [expr {-$rail_half + 0.3}] [expr {$vdd_rail + 0.4}]
 port_label vss 2 metal2 [expr {-$rail_half + 0.3}] [expr {$vss_rail + 0.4}]
@@ -216,6 +245,6 @@ port_label aon 5 metal2 [expr {$track_half - 0.2}] $track_y(aon)
 port_label fbp 6 metal2 [expr {-$track_half + 0.2}] $track_y(fbp)
 port_label fbn 7 metal2 [expr {$track_half - 0.2}] $track_y(fbn)
 
-writeall force $cell $units $range $wide_bn $wide_bp $wide_dn $wide_dp
+writeall force $cell $units $range $wide_bn $wide_bp $wide_dn $wide_dp $lead
 gds write $cell.gds
 quit -noprompt
