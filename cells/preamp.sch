@@ -271,7 +271,7 @@ C {devices/lab_pin.sym} 3620 1640 0 1 {name=l179 lab=cmp}
 C {devices/lab_pin.sym} 3580 1610 0 0 {name=l180 lab=cmp}
 C {devices/lab_pin.sym} 3620 1580 0 1 {name=l181 lab=vdd}
 C {devices/lab_pin.sym} 3620 1610 0 1 {name=l182 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 1780 0 0 {name=MQ5 W=16 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 1780 0 0 {name=MQ5 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3620 1810 0 1 {name=l183 lab=cmo}
 C {devices/lab_pin.sym} 3580 1780 0 0 {name=l184 lab=cmp}
 C {devices/lab_pin.sym} 3620 1750 0 1 {name=l185 lab=vdd}
@@ -376,3 +376,50 @@ C {devices/lab_pin.sym} 6000 1130 0 1 {name=l256 lab=vss}
 C {devices/capa.sym} 6000 1270 0 0 {name=CW8 value=10f lvs_ignore=open}
 C {devices/lab_pin.sym} 6000 1240 0 1 {name=l257 lab=y2}
 C {devices/lab_pin.sym} 6000 1300 0 1 {name=l258 lab=vss}
+T {SLOW COMMON-MODE PATH} 3540 2250 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 2400 0 0 {name=MQ8 W=4 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3620 2370 0 1 {name=l401 lab=qd}
+C {devices/lab_pin.sym} 3580 2400 0 0 {name=l402 lab=vsense}
+C {devices/lab_pin.sym} 3620 2430 0 1 {name=l403 lab=qt}
+C {devices/lab_pin.sym} 3620 2400 0 1 {name=l404 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 2570 0 0 {name=MQ9 W=4 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3620 2540 0 1 {name=l405 lab=cs}
+C {devices/lab_pin.sym} 3580 2570 0 0 {name=l406 lab=vcm}
+C {devices/lab_pin.sym} 3620 2600 0 1 {name=l407 lab=qt}
+C {devices/lab_pin.sym} 3620 2570 0 1 {name=l408 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 2740 0 0 {name=MQ10 W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3620 2770 0 1 {name=l409 lab=qd}
+C {devices/lab_pin.sym} 3580 2740 0 0 {name=l410 lab=qd}
+C {devices/lab_pin.sym} 3620 2710 0 1 {name=l411 lab=vdd}
+C {devices/lab_pin.sym} 3620 2740 0 1 {name=l412 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 2910 0 0 {name=MQ11 W=2 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3620 2940 0 1 {name=l413 lab=cs}
+C {devices/lab_pin.sym} 3580 2910 0 0 {name=l414 lab=qd}
+C {devices/lab_pin.sym} 3620 2880 0 1 {name=l415 lab=vdd}
+C {devices/lab_pin.sym} 3620 2910 0 1 {name=l416 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 3080 0 0 {name=MQT3 W=1 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 3050 0 1 {name=l417 lab=qt}
+C {devices/lab_pin.sym} 3580 3080 0 0 {name=l418 lab=ib}
+C {devices/lab_pin.sym} 3620 3110 0 1 {name=l419 lab=vss}
+C {devices/lab_pin.sym} 3620 3080 0 1 {name=l420 lab=vss}
+T {about 0.1 uA, slow integrator} 3690 3060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 3250 0 0 {name=CQS W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3600 3220 0 1 {name=l421 lab=cs}
+C {devices/lab_pin.sym} 3600 3280 0 1 {name=l422 lab=vdd}
+T {crosses the fast path a decade under its crossover} 3690 3230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 3420 0 0 {name=MQS W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3620 3450 0 1 {name=l423 lab=cmo}
+C {devices/lab_pin.sym} 3580 3420 0 0 {name=l424 lab=cs}
+C {devices/lab_pin.sym} 3620 3390 0 1 {name=l425 lab=rqs}
+C {devices/lab_pin.sym} 3620 3420 0 1 {name=l426 lab=vdd}
+T {0 to about 40 uA into cmo} 3690 3400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3600 3590 0 0 {name=RQS W=0.35 L=11 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3600 3560 0 1 {name=l427 lab=vdd}
+C {devices/lab_pin.sym} 3600 3620 0 1 {name=l428 lab=rqs}
+C {devices/lab_pin.sym} 3580 3590 0 0 {name=l429 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 3760 0 0 {name=MQZ W=4 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 3730 0 1 {name=l430 lab=cmo}
+C {devices/lab_pin.sym} 3580 3760 0 0 {name=l431 lab=ib}
+C {devices/lab_pin.sym} 3620 3790 0 1 {name=l432 lab=vss}
+C {devices/lab_pin.sym} 3620 3760 0 1 {name=l433 lab=vss}
+T {half of ib, lets the slow path pull both ways} 3690 3740 0 0 0.2 0.2 {}
