@@ -397,23 +397,23 @@ C {devices/lab_pin.sym} 3620 2940 0 1 {name=l413 lab=cs}
 C {devices/lab_pin.sym} 3580 2910 0 0 {name=l414 lab=qd}
 C {devices/lab_pin.sym} 3620 2880 0 1 {name=l415 lab=vdd}
 C {devices/lab_pin.sym} 3620 2910 0 1 {name=l416 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 3080 0 0 {name=MQT3 W=1 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 3080 0 0 {name=MQT3 W=0.42 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3620 3050 0 1 {name=l417 lab=qt}
 C {devices/lab_pin.sym} 3580 3080 0 0 {name=l418 lab=ib}
 C {devices/lab_pin.sym} 3620 3110 0 1 {name=l419 lab=vss}
 C {devices/lab_pin.sym} 3620 3080 0 1 {name=l420 lab=vss}
-T {about 0.1 uA, slow integrator} 3690 3060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 3250 0 0 {name=CQS W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {tens of nA, slow integrator} 3690 3060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 3250 0 0 {name=CQS W=45 L=45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 3600 3220 0 1 {name=l421 lab=cs}
 C {devices/lab_pin.sym} 3600 3280 0 1 {name=l422 lab=vdd}
 T {crosses the fast path a decade under its crossover} 3690 3230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 3420 0 0 {name=MQS W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 3420 0 0 {name=MQS W=16 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3620 3450 0 1 {name=l423 lab=cmo}
 C {devices/lab_pin.sym} 3580 3420 0 0 {name=l424 lab=cs}
 C {devices/lab_pin.sym} 3620 3390 0 1 {name=l425 lab=rqs}
 C {devices/lab_pin.sym} 3620 3420 0 1 {name=l426 lab=vdd}
-T {0 to about 40 uA into cmo} 3690 3400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3600 3590 0 0 {name=RQS W=0.35 L=11 model=res_high_po spiceprefix=X mult=1}
+T {0 to about 60 uA into cmo at 1.62 V} 3690 3400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3600 3590 0 0 {name=RQS W=0.35 L=5.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3600 3560 0 1 {name=l427 lab=vdd}
 C {devices/lab_pin.sym} 3600 3620 0 1 {name=l428 lab=rqs}
 C {devices/lab_pin.sym} 3580 3590 0 0 {name=l429 lab=vss}
