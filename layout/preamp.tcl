@@ -210,7 +210,7 @@ load $cell
 # hanging from the vdd rail, and the fold sources between that rail and the top one. The core is
 # mirrored about x = 0, side 1 left and side 2 right.
 set left -157.0
-set right 150.0
+set right 200.0
 set rail_n 2.5             ;# top of the bottom vss rail
 set rail_t 39.5            ;# top of the middle vss rail
 set rail_p 220.64          ;# bottom of the lower vdd rail
@@ -224,7 +224,7 @@ set p_base [expr {$rail_p - 0.36}]
 set f_base [expr {$rail_p + 2.86}]
 
 # channel tracks
-array set c1 {ib 27.2 vcm 28.5 bns 29.8 cmt1 29.8 bnc 31.1 cmt2 31.1 bp 32.4 vsense 32.4 bpc 33.7 bp2 35.0}
+array set c1 {ib 27.2 vcm 28.5 bns 29.8 cmt1 29.8 cmo 29.8 bnc 31.1 cmt2 31.1 bp 32.4 vsense 32.4 bpc 33.7 bp2 35.0}
 array set c2 {bt 65.2 bnc 66.5 cmc 67.8 aon 69.1 aop 70.4}
 array set c3 {bp 181.34 bpc 182.64 bp2 183.94}
 
@@ -456,11 +456,11 @@ mos mb4 pfet_01v8_lvt 2.6 2 1 -144.33 [expr {$p_base - 1.3}] bottom {rbpc bpc} b
 foreach net {rbpc bpc} { bar mb4 $net [expr {$rail_p - 2.2}] [expr {$rail_p - 1.2}] }
 gate_bar mb4 bottom bpc {} [expr {[strip_x mb4 1] + 0.4}]
 
-# common-mode load, ABBA
-mos mq4 pfet_01v8_lvt 8 1 4 112.5 [expr {$p_base - 4}] bottom {cmp vdd cmo vdd cmp} [repeat 4 cmp]
+# common-mode load, two mq4 fingers beside the one of mq5
+mos mq4 pfet_01v8_lvt 8 1 3 112.5 [expr {$p_base - 4}] bottom {vdd cmp vdd cmo} [repeat 3 cmp]
 tie mq4 vdd
 bar mq4 cmp [expr {$rail_p - 3.5}] [expr {$rail_p - 1.5}] 78.4
-bar mq4 cmo [expr {$rail_p - 7}] [expr {$rail_p - 5}]
+bar mq4 cmo [expr {$rail_p - 7}] [expr {$rail_p - 5}] 112.2
 gate_bar mq4 bottom cmp 108.5
 rect metal2 108.5 [lindex [pad_row mq4 bottom] 0] 108.9 [expr {$rail_p - 1.5}]
 
@@ -806,6 +806,97 @@ vline 124.0 [lindex [pad_row msn_a bottom] 0] [lindex [pad_row msp_a top] 1] [li
     [gate_y msn_a bottom] [expr {$rail_p - 1.7}] [gate_y msp_a top]]
 vline 117.0 [expr {$n_base + 1.15}] [expr {[lindex [pad_row mi2 bottom] 1]}] \
     [list [expr {$n_base + 1.34}] 115.0 [gate_y mi2 bottom]]
+
+# SLOW COMMON-MODE PATH
+# A column right of the sense resistors: nfets on the vss rail, pfets hanging from their own vdd
+# strap, and the integrating capacitor above them. The outputs aon and aop pass under the capacitor,
+# whose bottom plate on vdd shields the top plate (cs) from them.
+set slow_x 151.0
+set slow_rail 43.0          ;# bottom of the vdd strap
+set slow_base [expr {$slow_rail - 0.36}]
+set slow_vdd 198.3          ;# vdd vertical, merged with the capacitor bottom plate
+
+# input pair, tail and cmo sink on the vss rail
+set cursor $slow_x
+mos mq8 nfet_01v8_lvt 4 2 1 [next 1 2] [expr {$n_base + 2}] top {qd qt} vsense
+mos mq9 nfet_01v8_lvt 4 2 1 [next 1 2] [expr {$n_base + 2}] top {cs qt} vcm
+mos mqt3 nfet_01v8 0.42 16 1 [next 1 16] [expr {$n_base + 0.21}] top {qt vss} ib
+tie mqt3 vss
+mos mqz nfet_01v8 2 1 2 [next 2 1] [expr {$n_base + 1}] top {vss cmo vss} {ib ib}
+tie mqz vss
+bar mqt3 qt [expr {$n_base - 0.04}] [expr {$n_base + 0.44}] [strip_x mq8 1]
+bar mq8 qt [expr {$n_base - 0.04}] [expr {$n_base + 0.44}]
+bar mq9 qt [expr {$n_base - 0.04}] [expr {$n_base + 0.44}]
+bar mq8 qd [expr {$n_base + 2}] [expr {$n_base + 3.5}]
+bar mq9 cs [expr {$n_base + 2}] [expr {$n_base + 3.5}]
+bar mqz cmo [expr {$n_base + 0.5}] [expr {$n_base + 1.5}]
+gate_bar mq8 top vsense
+gate_bar mq9 top vcm
+gate_bar mqt3 top ib
+gate_bar mqz top ib [attr mqt3 x]
+
+# mirror and cmo source under the strap
+set cursor $slow_x
+mos mq10 pfet_01v8_lvt 2 4 1 [next 1 4] [expr {$slow_base - 1}] bottom {qd vdd} qd
+mos mq11 pfet_01v8_lvt 2 4 1 [next 1 4] [expr {$slow_base - 1}] bottom {cs vdd} qd
+mos mqs pfet_01v8_lvt 8 2 2 [next 2 2] [expr {$slow_base - 4}] bottom {rqs cmo rqs} {cs cs}
+rect nwell [expr {$slow_x + 1}] [expr {[bottom mqs] - 1.1}] $cursor [expr {$slow_rail + 0.38}]
+foreach name {mq10 mq11 mqs} { tie $name vdd }
+bar mq10 qd [expr {$slow_base - 1.6}] [expr {$slow_base - 0.6}]
+bar mq11 cs [expr {$slow_base - 1.6}] [expr {$slow_base - 0.6}] [strip_x mq9 0]
+gate_bar mq10 bottom qd [strip_x mq8 0]
+gate_bar mq11 bottom qd [attr mq10 x]
+
+set rqs_x 187.0
+set rqs_y [expr {$slow_rail - 6}]
+bar mqs rqs [expr {$slow_base - 7.5}] [expr {$slow_base - 6.5}] {} [expr {$rqs_x + 0.2}]
+bar mqs cmo [expr {$slow_base - 4.5}] [expr {$slow_base - 3}] {} [attr mqz x]
+gate_bar mqs bottom cs [strip_x mq9 0]
+
+# degeneration resistor, ring to the vss rail and top terminal straight up to the strap
+set rqs [generate res_high_po_0p35 l 5.5 viagb 100]
+place $rqs xrqs $rqs_x $rqs_y
+rect metal1 [expr {$rqs_x - 0.5}] $rail_n [expr {$rqs_x + 0.5}] [expr {$rqs_y - 5.4}]
+rect metal1 [expr {$rqs_x - 0.15}] [expr {$rqs_y + 4.7}] [expr {$rqs_x + 0.15}] [expr {$slow_rail + 0.5}]
+pad_via $rqs_x [expr {$rqs_y - 4.05}] [expr {$rqs_y - 3.45}]
+rect metal2 [expr {$rqs_x - 0.2}] [expr {$rqs_y - 4.05}] [expr {$rqs_x + 0.2}] [expr {$slow_base - 6.5}]
+
+# vdd strap and its feed from the lower vdd rail
+rect metal1 $slow_x $slow_rail [expr {$slow_vdd + 0.5}] [expr {$slow_rail + 2.5}]
+rect metal2 $slow_x $slow_rail [expr {$slow_vdd + 0.5}] [expr {$slow_rail + 2.5}]
+for {set x [expr {$slow_x + 1}]} {$x < $slow_vdd} {set x [expr {$x + 12}]} {
+    rect via1 $x [expr {$slow_rail + 0.3}] [expr {$x + 1}] [expr {$slow_rail + 2.2}]
+}
+rect metal2 143.8 $rail_p [expr {$slow_vdd + 0.5}] [expr {$rail_p + 2.5}]
+vline $slow_vdd $slow_rail [expr {$rail_p + 2.5}] [list [expr {$slow_rail + 1.25}] [expr {$rail_p + 1.25}]] 1.0
+
+# integrating capacitor
+set cqs [generate cap_mim_m3_1 w 45 l 45]
+set cqs_y [expr {$slow_rail + 3.5 + 22.7}]
+place $cqs xcqs [expr {$slow_vdd - 23.8}] $cqs_y
+
+# bias and sense inputs along channel C1
+track $c1(ib) 50.3 [expr {[attr mqt3 x] + 0.3}]
+track $c1(vcm) 77.6 [expr {[attr mq9 x] + 0.3}]
+track $c1(vsense) 133.6 [expr {[attr mq8 x] + 0.3}]
+track $c1(cmo) 112.2 [expr {[attr mqz x] + 0.3}]
+tap 112.5 $c1(cmo)
+vline [attr mqt3 x] [lindex [pad_row mqt3 top] 0] $c1(ib) [list [gate_y mqt3 top] [gate_y mqz top] $c1(ib)]
+vline [attr mq9 x] [lindex [pad_row mq9 top] 0] $c1(vcm) [list [gate_y mq9 top] $c1(vcm)]
+vline [attr mq8 x] [lindex [pad_row mq8 top] 0] $c1(vsense) [list [gate_y mq8 top] $c1(vsense)]
+vline [attr mqz x] [expr {$n_base + 0.5}] [expr {$slow_base - 3}] \
+    [list [expr {$n_base + 1}] $c1(cmo) [expr {$slow_base - 3.75}]]
+
+# mirror and integrator nodes up to the pfets. The cs via sits 1.4 um below the capacitor, since the
+# bottom plate wants 1.34 um to any other metal3.
+vline [strip_x mq8 0] [expr {$n_base + 2}] [expr {$slow_base - 0.6}] \
+    [list [expr {$n_base + 2.75}] [gate_y mq10 bottom] [expr {$slow_base - 1.1}]]
+set x [strip_x mq9 0]
+set y [expr {$cqs_y - 22.7}]
+vline $x [expr {$n_base + 2}] [expr {$y - 1.4}] \
+    [list [expr {$n_base + 2.75}] [gate_y mqs bottom] [expr {$slow_base - 1.1}]]
+via3 [expr {$x - 0.3}] [expr {$y - 2.2}] [expr {$x + 0.3}] [expr {$y - 1.4}]
+rect metal4 [expr {$x - 0.3}] [expr {$y - 2.2}] [expr {$x + 0.3}] [expr {$y + 1}]
 
 # PORTS
 pin vdd 1 metal2 $left $rail_p [expr {$left + 1}] [expr {$rail_p + 2.5}]
