@@ -155,8 +155,8 @@ yet says so, and the part stands in ``signoff/pending``.
      - tt: noise floor 103 nT/rtHz, with the folded cascode's NMOS sinks at 42.7 nT/rtHz each.
      - moderate
      - Sinks of 900 um2 (W=90 L=10) at the same Vdsat, so their flicker share halves without
-       headroom. With the larger input pair of L7 the floor is 84.0 nT/rtHz with the drawn
-       core: plate 45.0, input pair 39.8 each, sinks 20.8 each.
+       headroom. With the larger input pair of L7 the floor is 79.8 nT/rtHz with the drawn
+       core: plate 45.0, input pair 36.4 each, sinks 19.4 each.
      - Row noise_floor_stretch (noise bench, a .noise estimate), now met.
    * - L7
      - The offset bench's plate was mirror-symmetric, so its own spun residual was exactly zero,
@@ -167,10 +167,10 @@ yet says so, and the part stands in ``signoff/pending``.
        signs and prints the worse magnitude, and the mismatch samples take -10 mT, the worse
        sign at tt. With the spread, the pre-amplifier's input offset drives a current through
        a source conductance that differs by 0.7 % between the read orientations, 65.5 uT per
-       mV. The fold degeneration (twelve strips a side, 1160 um2) and a 4000 um2 input pair
-       cut the input offset sigma from 0.82 mV to about 0.14 mV, and the 3-sigma offset from
-       163 uT to 30.8 uT with the drawn core, still 3 % over its limit and listed in
-       ``signoff/pending`` with the next attempt in ``doc/design_notes.md``.
+       mV. The fold degeneration (twelve strips a side, 1160 um2), an 8000 um2 input pair
+       with lead capacitors in rfb for its input pole, and a common-mode loop with gain at DC
+       cut the 3-sigma offset from 163 uT to 19.9 uT with the drawn core (limit 30), in three
+       recorded attempts (``doc/design_notes.md``).
      - Rows residual_offset_r25, residual_offset_r5, offset_3sigma_r25, offset_3sigma_r5.
    * - L8
      - The start-up bench printed 0 us because it measured from the end of the supply ramp.
@@ -181,8 +181,13 @@ yet says so, and the part stands in ``signoff/pending``.
        54.8 us, so the K branch, the mirror and every output are now cascoded, and the change
        is 0.2 % or less (1.8 us at that crossing). The
        reacquisition row now reads the distance from the phase's own final value. The
-       common-mode spread and the gap current are answered in ``doc/design_notes.md``.
-     - Row bias_startup with the planted start-up fault.
+       output common-mode spread came from a common-mode loop with little gain at DC, which
+       in mismatch samples let the outputs sit anywhere from 0.50 V to 1.19 V and once latch
+       near 0.06 V. A slow path beside the common-mode pair holds them between 0.789 V and
+       0.804 V over the 30 samples. The gap current is answered in ``doc/design_notes.md``.
+     - Row bias_startup with the planted start-up fault. The offset bench's 30 mismatch samples
+       (rows offset_3sigma_r25 and offset_3sigma_r5) and the loop bench's common-mode margin for
+       the common-mode loop.
    * - A1
      - slow_cold, any phase change: 0.3 ns of turn-off skew between the two sides moves the
        floating plate's common mode by 0.5 V.

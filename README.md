@@ -24,9 +24,10 @@ four phases of 25 us, and the output chopper demodulates the Hall signal. Two ra
 ## Results
 
 The figures below come from the `.ci/run` of this tree on a clean clone (`signoff run` of
-signoff/ladvane.toml and signoff/readout_core.toml, 23 min 3 s wall on 8 cores). The channel's
-verdict is SIGNOFF OPEN: every failing row and part is listed in `signoff/pending`, so CI
-passes, and nothing of the channel is signed off until those are done. In the channel benches
+signoff/ladvane.toml and signoff/readout_core.toml, CIWALL wall on 8 cores). The channel's
+verdict is SIGNOFF OPEN: the failing rows are those of parts not built yet, and they and those
+parts are listed in `signoff/pending`, so CI passes, and nothing of the channel is signed off
+until they are done. In the channel benches
 the drawn leaves (preamp, spin_matrix, rfb) are their extracted netlists: Magic's capacitance-only extraction with each device's parallel fingers
 joined by scripts/merge_fingers.py. The bias generator, both bias amplifiers, gap_hold and the
 offset servo are xschem schematics with estimated wire loads and junction areas. Each value is
@@ -36,23 +37,23 @@ periodic noise analysis.
 
 | Figure | Limit | Worst value | At | Views |
 |---|---|---|---|---|
-| Residual offset, 25 mT range, +/-10 mT raw offset | at most 10 uT | 0.047 uT | fast_hot | extracted core |
-| Residual offset, 5 mT range, +/-10 mT raw offset | at most 10 uT | 0.11 uT | tt | extracted core |
-| Residual offset 3-sigma, 25 mT range, 30 samples at -10 mT | at most 30 uT | 30.8 uT (missed, pending) | tt | extracted core |
-| Residual offset 3-sigma, 5 mT range, 30 samples at -10 mT | at most 30 uT | 30.8 uT (missed, pending) | tt | extracted core |
-| DC input impedance, 5 mT range, servo off | at most 5 ohm | 0.56 ohm | slow_cold | extracted core |
+| Residual offset, 25 mT range, +/-10 mT raw offset | at most 10 uT | 0.054 uT | fast_hot | extracted core |
+| Residual offset, 5 mT range, +/-10 mT raw offset | at most 10 uT | 0.10 uT | tt | extracted core |
+| Residual offset 3-sigma, 25 mT range, 30 samples at -10 mT | at most 30 uT | 19.9 uT | tt | extracted core |
+| Residual offset 3-sigma, 5 mT range, 30 samples at -10 mT | at most 30 uT | 19.9 uT | tt | extracted core |
+| DC input impedance, 5 mT range, servo off | at most 5 ohm | 0.55 ohm | slow_cold | extracted core |
 | Settling error 12.5 us after a phase change, 25 mT range | at most 0.1 % | 0.0037 % | fast_hot | extracted core |
-| Settling error 12.5 us after a phase change, 5 mT range | at most 0.1 % | 0.018 % | fast_hot | extracted core |
-| Phase margin, high-side bias amplifier | at least 55 deg | 78.1 deg | fast_hot | extracted core |
+| Settling error 12.5 us after a phase change, 5 mT range | at most 0.1 % | 0.019 % | fast_hot | extracted core |
+| Phase margin, high-side bias amplifier | at least 55 deg | 76.7 deg | fast_hot | extracted core |
 | Phase margin, low-side bias amplifier | at least 55 deg | 81.3 deg | tt | extracted core |
-| Phase margin, pre-amplifier, worse range | at least 55 deg | 61.2 deg | fast_hot | extracted core |
-| Phase margin, pre-amplifier loop of the core alone | at least 55 deg | 66.5 deg | fast_hot | signoff's extraction |
-| Phase margin, output common-mode loop | at least 55 deg | 61.4 deg | fast_hot | extracted core |
+| Phase margin, pre-amplifier, worse range | at least 55 deg | 75.4 deg | fast_hot | extracted core |
+| Phase margin, pre-amplifier loop of the core alone | at least 55 deg | 77.0 deg | fast_hot | signoff's extraction |
+| Phase margin, output common-mode loop | at least 55 deg | 83.6 deg | slow_cold | extracted core |
 | Phase margin, offset servo loop | at least 55 deg | 90.0 deg | fast_hot | extracted core |
 | Bias start-up from the supply crossing 1.62 V, 10 us and 1 ms ramps | at most 20 us | 0.72 us | fast_hot | schematic |
-| Noise floor in the chopped band (.noise estimate) | at most 200 nT/rtHz (stretch 100) | 84.0 nT/rtHz | tt | extracted core |
-| Supply power with the plate | at most 15 mW | 7.77 mW | tt | extracted core |
-| Transimpedance error against 2 x Rfb x Isc, worse range | at most 3 % | 0.16 % | tt | extracted core |
+| Noise floor in the chopped band (.noise estimate) | at most 200 nT/rtHz (stretch 100) | 79.8 nT/rtHz | tt | extracted core |
+| Supply power with the plate | at most 15 mW | 7.78 mW | tt | extracted core |
+| Transimpedance error against 2 x Rfb x Isc, worse range | at most 3 % | 0.17 % | tt | extracted core |
 | Transimpedance error at every corner | at most 25 % | 10.7 % | slow_cold | extracted core |
 
 The project adds rows for cases of the design reviews that the locked table does not name:
@@ -62,19 +63,19 @@ The project adds rows for cases of the design reviews that the locked table does
 | Gate-side switch at 0.8 V | at most 300 ohm (100 ohm at tt) | 272 ohm (50 ohm at tt) | slow_cold |
 | Feedback-side switch at 0.8 V | at most 150 ohm | 134 ohm | slow_cold |
 | Range switch near 0.8 V | at most 500 ohm | 314 ohm | slow_cold |
-| Amplifier outputs at full scale, valid windows | 0.3 V to 1.3 V | 0.579 V to 1.048 V | slow_cold |
-| Bias-terminal reacquisition 2 us after a phase change (static Kelvin error 0.33 mV beside it) | at most 1 mV | 0.020 mV | slow_cold |
+| Amplifier outputs at full scale, valid windows | 0.3 V to 1.3 V | 0.562 V to 1.030 V | slow_cold |
+| Bias-terminal reacquisition 2 us after a phase change (static Kelvin error 0.33 mV beside it) | at most 1 mV | 0.024 mV | slow_cold |
 | Offset-servo loop crossover, 5 mT range | at most 5 Hz | 2.6 Hz | fast_hot |
 | Offset-servo span, smaller direction | at least 7.8 uA | 12.9 uA | slow_cold |
 | Offset-servo device margin Vds - Vdsat | at least 50 mV | 111 mV | fast_hot |
-| 0.1 % settling time, 5 mT range | at most 9 us | 5.0 us | slow_cold |
-| 0.1 % settling time, 25 mT range | at most 9 us | 1.0 us | slow_cold |
-| Plate terminals through every gap | 0.25 V to 1.35 V | 0.283 V to 1.302 V | slow_cold, fast_hot |
+| 0.1 % settling time, 5 mT range | at most 9 us | 4.6 us | slow_cold |
+| 0.1 % settling time, 25 mT range | at most 9 us | 1.1 us | slow_cold |
+| Plate terminals through every gap | 0.25 V to 1.35 V | 0.292 V to 1.302 V | slow_cold, fast_hot |
 
 The drawn core (`signoff run signoff/readout_core.toml`) passes DRC in KLayout and Magic with
 zero errors, matches LVS for all three leaves, and its planted layout fault (a feedback unit
-wired into the other chain) fails LVS. Areas: preamp 88,137 um2, spin_matrix 2,876 um2, rfb
-3,998 um2. A picture of the three leaves is in doc/drawn_core.png (`make png`).
+wired into the other chain) fails LVS. Areas: preamp 102,827 um2, spin_matrix 2,876 um2, rfb
+8,369 um2. A picture of the three leaves is in doc/drawn_core.png (`make png`).
 
 Crossed corners (fast and hot at 1.62 V, slow and hot, slow and cold with low passives, fast and
 cold at 1.98 V, and the skewed processes at 1.62 V) run outside CI with `make crossings`; the

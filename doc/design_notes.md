@@ -147,21 +147,45 @@ source resistance) in the phase order and deadband of the plan, and load each ou
   the input pair.
 - Fix: 900 um2 (W=90 L=10) at the same Vdsat, so their flicker share halves and no headroom is
   taken. They now give 21.5 nT/rtHz each, and the floor is under the stretch limit. After the
-  offset fix below, the noise bench with the drawn core gives 84.0 nT/rtHz at tt: the plate
-  45.0, each input device 39.8 and each sink 20.8 nT/rtHz.
+  third offset attempt below, the noise bench with the drawn core gives 79.8 nT/rtHz at tt:
+  the plate 45.0, each input device 36.4 and each sink 19.4 nT/rtHz.
 
 ### Common-mode loop
-- The output common mode is set by the ratio of fold current to tail current, trimmed by the
-  degenerated common-mode pair. A 5 % change of that ratio moves the output common mode by
-  about 0.1 V, so every current-ratio change in the first stage needs the tail re-centred.
-  Across the locked corners the output common mode spread from 0.79 V to 0.84 V in schematic
-  op runs before the layout. In mismatch samples it moves much further (0.67 V to 0.82 V in
-  three samples), because a 1 % current-ratio error is worth about 20 mV. A common-mode loop
-  with more gain at DC is an open improvement.
+- The output common mode is set by the ratio of fold current to tail current. The first
+  common-mode feedback was one degenerated pair (MQ1, MQ2) steering part of the tail through
+  MKT. Its degeneration kept the crossover near 4.6 MHz, but it also left the loop little gain
+  at DC, so a current-ratio error of 1 % in the first stage moved the output common mode by
+  about 20 mV.
 - Smaller Miller capacitors raised the common-mode crossover and cut its margin to 56 degrees
   at fs, 105 C, 1.62 V in a schematic trial. MKT went from W=160 to W=120, which lowers the
-  loop's gain. With the drawn core the common-mode loop keeps at least 70 degrees over the
-  corners and crossings run (table below).
+  loop's gain.
+
+### Common-mode loop without gain at DC
+- Seen: with the 8000 um2 input pair of the third offset attempt, static operating points of
+  the offset bench's 30 mismatch samples at tt (schematic) put the output common mode anywhere
+  from 0.50 V to 1.19 V. In sample 20 both outputs sat near 0.06 V and the offset printed as
+  failed, and the channel run with the drawn core had one such sample. The channel run of the
+  second attempt with lead capacitors had two.
+- Cause: the fold sources, the sinks and the tail are set by separate mirror chains whose
+  reference devices are 16 um2 to 200 um2, so fold and sink currents differ by several uA a
+  side from sample to sample, and the degenerated pair turns 100 mV of common-mode error into
+  only about 1 uA of correction. The low state of sample 20 is a converged second solution
+  of the operating point, not a convergence failure: there the common-mode pair is at the end
+  of its range and the servo's input pair has lost its tail (its tail node at 3 mV).
+- Fix: a slow path beside the pair. MQ8 and MQ9, an NMOS pair on a tail of tens of nA, compare
+  the sensed common mode with vcm and charge CQS (45 um square). MQS turns that voltage into
+  up to about 60 uA into cmo, and MQZ takes 5 uA out so the path can pull both ways. The fast
+  mirror MQ5 is halved. The slow path crosses the fast one about a decade under the 2.2 MHz
+  common-mode crossover, so it adds gain at DC without taking the phase margin.
+- Result: over the same 30 samples the output common mode stays between 0.789 V and 0.804 V,
+  and every operating point converges without the transient fallback (scratch operating
+  points of the offset bench's samples, schematic). The common-mode loop gain at DC went from
+  37 dB to 47 dB to 77 dB to 89 dB, with at least 74 degrees of phase margin at fast_hot,
+  slow_cold and ff, sf and fs at 1.62 V, 105 C (loop bench, schematic), and at least 80.8
+  degrees at every corner and crossing with the drawn core (table under corners and
+  crossings). Every device keeps at least 54 mV of Vds - Vdsat at all twelve corners and
+  crossings, the new ones too (the diode MQ10 has the least, 54.8 mV at fs, 1.62 V, 105 C;
+  margins bench, schematic).
 
 ### Amplifier offset met the plate's contact spread
 - Seen: with the contact spread on the channel's plate, the 30 mismatch samples at tt gave a
@@ -191,35 +215,40 @@ source resistance) in the phase order and deadband of the plan, and load each ou
   gate-side switch's resistance makes a pole near 19 MHz at 4000 um2, which already costs the
   25 mT loop most of the phase margin it lost (61.2 degrees at fast_hot with the drawn core,
   limit 55), and 6000 um2 gave 57.6 degrees on the schematic.
-- Next attempt: a larger input pair, with lead capacitors that take the input pole's phase
-  back (below). Schematic trials with ideal capacitors across each 25k pair: an input pair of
-  8000 um2 a device (W=4000 L=2) gave 59.7 degrees at fast_hot and 50.6 degrees at fs, 1.62 V,
-  105 C with 0.2 pF, and 67.7 and 57.7 degrees with 0.4 pF, so it needs about 0.6 pF. The
-  other way is to take the amplifier's offset out of the spun cycle: chopping the input pair
-  and fold a second time, every two phases, cancels it between the two phases of each
+- Attempt 3: the input pair at W=4000 L=2 (8000 um2 a device), its replicas MB13 and MQ7
+  following, and a 0.9 pF MIM capacitor across each side's 25k pair in rfb for the input pole
+  (below). The common-mode loop's new slow path came with it, because the larger pair's
+  samples exposed the loop's missing gain at DC (above). On the schematics the 29 samples that
+  had not latched gave 18.1 uT before the slow path (3-sigma, a sigma of 6.0 uT), against
+  25.4 uT for attempt 2. With the drawn core and the slow path the 30 samples give 19.9 uT
+  in both ranges (`signoff run signoff/ladvane.toml`, a mean of +3.3 uT and a sigma of
+  5.5 uT), so both rows are met.
+- Cost of attempts 2 and 3: the input pair's gate capacitance behind the plate's source
+  resistance and the gate-side switch (below), about 16,000 um2 more of pre-amplifier, and
+  about 1.8 pF of MIM capacitance in rfb. The noise estimate at tt fell from 88.3 to
+  79.8 nT/rtHz with the drawn core: the plate 45.0, each input device 36.4 and each sink
+  19.4 nT/rtHz.
+- Left for later, if the margin must grow: chopping the input pair and fold a second time,
+  every two phases, cancels the amplifier's offset between the two phases of each
   orientation, with a second slow loop to hold its output step small.
-- Cost of attempt 2: the 25 mT loop's phase margin at fast_hot fell from 75.3 to 63.9 degrees on
-  the schematic and to 61.2 degrees with the drawn core, and to 54.4 degrees at fs, 1.62 V,
-  105 C, under its limit. The noise estimate at tt fell from 88.3 to 84.0 nT/rtHz with the
-  drawn core.
 
 ### Input pole of the summing nodes
-- Seen: after the offset fix the 25 mT loop had 61.2 degrees at fast_hot and 54.4 degrees at
-  the crossing fs, 1.62 V, 105 C (drawn core, limit 55).
-- Cause: the 4000 um2 input devices put their gate capacitance behind the plate's source
-  resistance and the gate-side switch, a pole a few times above the 25 mT loop's 6 MHz
-  crossover. A 6000 um2 pair lost 6 degrees more.
-- Tried: a 0.3 pF MIM capacitor across each side's 25k pair in rfb (top plate on midp and midn,
-  bottom plate on the amplifier output), whose zero sits near that pole. On the schematics the
-  25 mT loop then had 75.3 degrees at fast_hot and 68.1 degrees at fs, 1.62 V, 105 C. Drawn
-  beside the resistor row, the cell passed DRC and LVS, and `signoff run
-  signoff/readout_core.toml` passed with 74.5 degrees for the core alone at fast_hot.
-- Why it is not in: in the channel run with it, the operating points of mismatch samples 1 and
-  13 landed on latched solutions (aon at 1.556 V in one, both outputs near 0.1 V in the other)
-  and printed failed offsets, although the capacitors change nothing at DC. Only the extracted
-  netlist's node order and parasitics differed, so the samples' operating points hang on the
-  path Newton's method takes. The capacitors wait until the operating point is made robust
-  (listed as sample_operating_point), and the crossing stays listed.
+- Seen: after attempt 2 the 25 mT loop had 61.2 degrees at fast_hot and 54.4 degrees at the
+  crossing fs, 1.62 V, 105 C (drawn core, limit 55).
+- Cause: the input devices put their gate capacitance behind the plate's source resistance and
+  the gate-side switch, a pole a few times above the 25 mT loop's 6 MHz crossover. A 6000 um2
+  pair lost 6 degrees more.
+- Fix: a MIM capacitor across each side's 25k pair in rfb (top plate on midp and midn, bottom
+  plate on the amplifier output), whose zero sits near that pole. With the 8000 um2 pair,
+  0.6 pF gave 71.9 and 61.5 degrees at fast_hot and fs, 1.62 V, 105 C on the schematics and
+  0.9 pF (21 um square) gave 80.0 and 69.1, so 0.9 pF was drawn. The capacitors load the
+  common-mode loop too, which fell to 52 degrees at fs, 1.62 V, 105 C, so the common-mode
+  degeneration RQ went from L=13 to L=22 (63.7 degrees there before the slow path).
+- An earlier trial with 0.3 pF and the 4000 um2 pair was taken out after two mismatch samples
+  of its channel run landed on latched operating points, one with both outputs near 0.1 V and
+  one with aon at 1.556 V. The first kind came back without any capacitor and is the
+  common-mode loop's missing gain at DC (above). The second kind was not seen again and was
+  not reproduced.
 
 ## Offset servo
 
@@ -260,9 +289,9 @@ writes the views under build/layout. The servo, the bias blocks and gap_hold sta
 
 | Cell | Size | Matching |
 |---|---|---|
-| preamp | 306 um x 288 um | input pair in four rows of 40 fingers, BAAB, ABBA, BAAB, ABBA from the bottom, 2-finger dummies at every row end; fold pair in sixteen 6-finger units, ABBA BAAB over BAAB ABBA, about the RE array; RE1 and RE2 as 24 strips in ABBA order with a dummy at each end; sink pair AABBBBAA; halves mirrored about one axis |
+| preamp | 357 um x 288 um | input pair in four rows of 80 fingers, BAAB, ABBA, BAAB, ABBA from the bottom, 2-finger dummies at every row end; fold pair in sixteen 6-finger units, ABBA BAAB over BAAB ABBA, about the RE array; RE1 and RE2 as 24 strips in ABBA order with a dummy at each end; sink pair AABBBBAA; MQ7 in two 8-finger units; the slow common-mode path in a column at the right edge, with MQ8 and MQ9 and MQ10 and MQ11 side by side and CQS over a vdd strap that shields cs from the outputs; halves mirrored about one axis |
 | spin_matrix | 81.0 um x 35.5 um | one procedure draws a terminal slice and is placed four times; inp and inn groups mirrored in each slice |
-| rfb | 75.7 um x 93.4 um | 20 units in one row between two dummies, p and n units interleaved so both chains and both 25k pairs have their centroid at the row centre; the two 0.3 pF lead capacitors mirrored on either side of the row |
+| rfb | 89.6 um x 93.4 um | 20 units in one row between two dummies, p and n units interleaved so both chains and both 25k pairs have their centroid at the row centre; the two 0.9 pF lead capacitors (21 um square) on either side of the row, turned the same way, the n side wired as the mirror of the p side |
 
 ### Read-only track resistance
 Each terminal's pin is a metal3 pad at the top edge of its slice. The sense track leaves the pad
@@ -346,37 +375,36 @@ reached 17.9 ohm at ff and 29 ohm at fs (105 C, 1.62 V), the loop bench found no
 there, the range switch was 533 ohm at fs, 1.62 V, -40 C, and several devices of the
 pre-amplifier, the servo and the bias amplifiers were out of saturation.
 
-After the repairs and the offset fix, with the drawn core (`make crossings`; the margins
-bench as its second command, run by hand after the first stopped on the missed row below):
+After the repairs and the third offset attempt, with the drawn core (the two commands of
+`make crossings`, run by hand: the short benches on the extracted core and the margins bench
+on the schematics):
 
 | Corner | Input impedance, ohm | 5 mT loop gain, dB | Smallest phase margin of the four loops, deg | Smallest Vds - Vdsat, mV (device) |
 |---|---|---|---|---|
-| tt | 0.36 | 59.2 | 71.6 | 88 (xbias.xm2b) |
-| slow_cold | 0.56 | 51.9 | 79.8 | 70 (xcore.xamp.xmf1) |
-| fast_hot | 0.36 | 62.3 | 61.2 | 63 (xcore.xamp.xmc3) |
-| ff_hot_lowv | 0.96 | 53.6 | 59.1 | 73 (xcore.xamp.xmc4) |
-| ff_hot_lowv_rhigh | 0.64 | 57.1 | 74.2 | 76 (xcore.xamp.xms1) |
-| ss_hot_lowv | 0.60 | 57.6 | 72.6 | 78 (xbias.xm2b) |
-| ss_cold_rlow | 0.35 | 56.0 | 69.1 | 71 (xcore.xservo.xmb5) |
-| ff_cold_highv | 0.45 | 54.0 | 78.9 | 75 (xcore.xamp.xms1) |
-| sf_cold_lowv | 0.59 | 51.5 | 82.3 | 70 (xcore.xamp.xmf1) |
-| fs_cold_lowv | 0.51 | 52.7 | 76.0 | 79 (xlo.xm3) |
-| sf_hot_lowv | 0.63 | 57.3 | 59.8 | 55 (xcore.xamp.xmc4) |
-| fs_hot_lowv | 1.99 | 47.2 | 54.4 | 66 (xcore.xamp.xmc2) |
+| tt | 0.36 | 59.2 | 81.4 | 88 (xbias.xm2a) |
+| slow_cold | 0.55 | 52.1 | 83.6 | 70 (xcore.xamp.xmf1) |
+| fast_hot | 0.36 | 62.3 | 75.4 | 63 (xcore.xamp.xmc3) |
+| ff_hot_lowv | 0.98 | 53.4 | 71.2 | 73 (xcore.xamp.xmc4) |
+| ff_hot_lowv_rhigh | 0.65 | 57.0 | 84.0 | 76 (xcore.xamp.xms1) |
+| ss_hot_lowv | 0.61 | 57.6 | 81.2 | 78 (xbias.xm2a) |
+| ss_cold_rlow | 0.35 | 56.0 | 74.4 | 71 (xcore.xservo.xmb5) |
+| ff_cold_highv | 0.43 | 54.2 | 84.0 | 75 (xcore.xamp.xms1) |
+| sf_cold_lowv | 0.57 | 51.7 | 80.8 | 70 (xcore.xamp.xmf1) |
+| fs_cold_lowv | 0.50 | 52.9 | 84.9 | 79 (xlo.xm3) |
+| sf_hot_lowv | 0.63 | 57.2 | 71.9 | 54 (xcore.xamp.xmc4) |
+| fs_hot_lowv | 2.06 | 46.9 | 64.5 | 66 (xcore.xamp.xmc2) |
 
 Every analog device keeps at least 54 mV of Vds - Vdsat at every corner and crossing, at the
 static operating point of phase 1 in the 5 mT range (schematic, margins bench). The input
-impedance stays under 2.0 ohm. The gate-side and feedback-side switches reach 296 ohm and
+impedance stays under 2.1 ohm. The gate-side and feedback-side switches reach 296 ohm and
 146 ohm at fs, 1.62 V, -40 C, inside their 300 ohm and 150 ohm budgets with little room, and
 the range switch 351 ohm. The servo keeps a span of at least 10.2 uA and 71 mV of device margin
 at every corner and crossing, and the start-up bench reads at most 1.8 us (ff, 1.98 V, -40 C,
 which read 54.8 us before the bias generator's cascodes).
 
-One crossing fails: at fs, 1.62 V, 105 C the pre-amplifier's 25 mT loop has 54.4 degrees of
-phase margin against 55, where it had 70.5 degrees before the larger input pair of the offset
-fix. The common-mode loop has 58.5 degrees there, and the 5 mT loop gain is 47.2 dB. The input
-pole that costs this margin is the one the next offset attempt has to deal with, so it is
-listed in signoff/pending (crossing_pm_preamp) and taken with that attempt.
+No crossing fails now. The 25 mT loop's phase margin at fs, 1.62 V, 105 C, which read 54.4
+degrees after the second offset attempt, is 64.5 degrees with the lead capacitors, and the
+common-mode loop keeps at least 80.8 degrees at every corner and crossing.
 
 ## Run times
 
@@ -389,6 +417,8 @@ Plan review R6 asks for the CPU time of one offset run and the wall time of CI.
 | Offset bench, a corner (4 transients) or a mismatch sample (2 transients, -10 mT only), before the offset fix | about 5 min or 2.5 min |
 | Whole `.ci/run` on a clean clone with an empty HOME, 8 cores, before the offset fix | 18 min 52 s wall, 118 min CPU |
 | Whole `.ci/run` on a clean clone with an empty HOME, 8 cores, with the larger drawn pre-amplifier | 26 min 38 s and 23 min 3 s wall in two runs (CPU time not recorded) |
+| `signoff run signoff/ladvane.toml` in the work tree, 6 jobs, with the third offset attempt and the slow common-mode path | 20 min 56 s wall, 110 min CPU |
+| Whole `.ci/run` on a clean clone with an empty HOME, 8 cores, with the third offset attempt and the slow common-mode path | CIWALL wall |
 
 The offset bench's transients set a maximum step of 50 ns, and the spin bench keeps 20 ns for
 its settling figures. The larger pre-amplifier's extracted netlist made the channel benches
