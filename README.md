@@ -24,7 +24,7 @@ four phases of 25 us, and the output chopper demodulates the Hall signal. Two ra
 ## Results
 
 The figures below come from the `.ci/run` of this tree on a clean clone (`signoff run` of
-signoff/ladvane.toml and signoff/readout_core.toml, CIWALL wall on 8 cores). The channel's
+signoff/ladvane.toml and signoff/readout_core.toml, 14 min 43 s wall on 8 cores). The channel's
 verdict is SIGNOFF OPEN: the failing rows are those of parts not built yet, and they and those
 parts are listed in `signoff/pending`, so CI passes, and nothing of the channel is signed off
 until they are done. In the channel benches
@@ -47,7 +47,7 @@ periodic noise analysis.
 | Phase margin, high-side bias amplifier | at least 55 deg | 76.7 deg | fast_hot | extracted core |
 | Phase margin, low-side bias amplifier | at least 55 deg | 81.3 deg | tt | extracted core |
 | Phase margin, pre-amplifier, worse range | at least 55 deg | 75.4 deg | fast_hot | extracted core |
-| Phase margin, pre-amplifier loop of the core alone | at least 55 deg | 77.0 deg | fast_hot | signoff's extraction |
+| Phase margin, pre-amplifier loop of the core alone | at least 55 deg | 76.9 deg | fast_hot | signoff's extraction |
 | Phase margin, output common-mode loop | at least 55 deg | 83.6 deg | slow_cold | extracted core |
 | Phase margin, offset servo loop | at least 55 deg | 90.0 deg | fast_hot | extracted core |
 | Bias start-up from the supply crossing 1.62 V, 10 us and 1 ms ramps | at most 20 us | 0.72 us | fast_hot | schematic |

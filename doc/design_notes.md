@@ -219,13 +219,13 @@ source resistance) in the phase order and deadband of the plan, and load each ou
   following, and a 0.9 pF MIM capacitor across each side's 25k pair in rfb for the input pole
   (below). The common-mode loop's new slow path came with it, because the larger pair's
   samples exposed the loop's missing gain at DC (above). On the schematics the 29 samples that
-  had not latched gave 18.1 uT before the slow path (3-sigma, a sigma of 6.0 uT), against
-  25.4 uT for attempt 2. With the drawn core and the slow path the 30 samples give 19.9 uT
+  had not latched gave a sigma of 6.0 uT and a mean of -0.9 uT before the slow path
+  (offset bench, 30 samples, one latched), against 25.4 uT of 3-sigma for attempt 2. With the drawn core and the slow path the 30 samples give 19.9 uT
   in both ranges (`signoff run signoff/ladvane.toml`, a mean of +3.3 uT and a sigma of
   5.5 uT), so both rows are met.
 - Cost of attempts 2 and 3: the input pair's gate capacitance behind the plate's source
-  resistance and the gate-side switch (below), about 16,000 um2 more of pre-amplifier, and
-  about 1.8 pF of MIM capacitance in rfb. The noise estimate at tt fell from 88.3 to
+  resistance and the gate-side switch (below), the pre-amplifier grown from 88,137 um2 to
+  102,827 um2 (with the slow common-mode path), and 1.8 pF of MIM capacitance in rfb. The noise estimate at tt fell from 88.3 to
   79.8 nT/rtHz with the drawn core: the plate 45.0, each input device 36.4 and each sink
   19.4 nT/rtHz.
 - Left for later, if the margin must grow: chopping the input pair and fold a second time,
@@ -418,8 +418,9 @@ Plan review R6 asks for the CPU time of one offset run and the wall time of CI.
 | Whole `.ci/run` on a clean clone with an empty HOME, 8 cores, before the offset fix | 18 min 52 s wall, 118 min CPU |
 | Whole `.ci/run` on a clean clone with an empty HOME, 8 cores, with the larger drawn pre-amplifier | 26 min 38 s and 23 min 3 s wall in two runs (CPU time not recorded) |
 | `signoff run signoff/ladvane.toml` in the work tree, 6 jobs, with the third offset attempt and the slow common-mode path | 20 min 56 s wall, 110 min CPU |
-| Whole `.ci/run` on a clean clone with an empty HOME, 8 cores, with the third offset attempt and the slow common-mode path | CIWALL wall |
+| Whole `.ci/run` on a clean clone with an empty HOME, 8 cores, with the third offset attempt and the slow common-mode path | 14 min 43 s wall |
 
 The offset bench's transients set a maximum step of 50 ns, and the spin bench keeps 20 ns for
 its settling figures. The larger pre-amplifier's extracted netlist made the channel benches
-slower, and CI now leaves 3 to 7 minutes of the 30-minute budget on 8 cores.
+slower. The last CI run, with nothing else on the machine, left about 15 minutes of the
+30-minute budget on 8 cores.
