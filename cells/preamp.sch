@@ -412,7 +412,7 @@ C {devices/lab_pin.sym} 3620 3450 0 1 {name=l423 lab=cmo}
 C {devices/lab_pin.sym} 3580 3420 0 0 {name=l424 lab=cs}
 C {devices/lab_pin.sym} 3620 3390 0 1 {name=l425 lab=rqs}
 C {devices/lab_pin.sym} 3620 3420 0 1 {name=l426 lab=vdd}
-T {0 to about 60 uA into cmo at 1.62 V} 3690 3400 0 0 0.2 0.2 {}
+T {0 to about 40 uA into cmo at 1.62 V} 3690 3400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3600 3590 0 0 {name=RQS W=0.35 L=5.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3600 3560 0 1 {name=l427 lab=vdd}
 C {devices/lab_pin.sym} 3600 3620 0 1 {name=l428 lab=rqs}

@@ -174,7 +174,8 @@ source resistance) in the phase order and deadband of the plan, and load each ou
   of its range and the servo's input pair has lost its tail (its tail node at 3 mV).
 - Fix: a slow path beside the pair. MQ8 and MQ9, an NMOS pair on a tail of tens of nA, compare
   the sensed common mode with vcm and charge CQS (45 um square). MQS turns that voltage into
-  up to about 60 uA into cmo, and MQZ takes 5 uA out so the path can pull both ways. The fast
+  up to about 40 uA into cmo (41 uA with its gate at 0.4 V, 1.62 V, tt, in a DC check of MQS
+  and RQS alone), and MQZ takes 5 uA out so the path can pull both ways. The fast
   mirror MQ5 is halved. The slow path crosses the fast one about a decade under the 2.2 MHz
   common-mode crossover, so it adds gain at DC without taking the phase margin.
 - Result: over the same 30 samples the output common mode stays between 0.789 V and 0.804 V,
