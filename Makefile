@@ -9,7 +9,7 @@ OSDI := build/osdi/hall_quad.osdi
 DRAWN := preamp spin_matrix rfb
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists osdi layout merged channel crossings png test clean
+.PHONY: all netlists osdi layout merged channel crossings png sweep plots test clean
 
 all: netlists osdi layout merged channel
 
@@ -72,6 +72,15 @@ crossings: netlists osdi layout merged build/margins/probes.inc
 	  --corner $(CROSSING_CORNERS) -j $(shell nproc) --out build/crossings_margins > build/crossings_margins.log
 	grep -e '^row' -e '^Not' build/crossings.log build/crossings_margins.log
 	grep -H 'worst device' build/crossings_margins/spec/margins/*/run.log
+
+# FIELD SWEEP: every point through the plate and the real-number model, outside CI
+# SWEEP_PARAMS=FILE replaces the model's typical-corner defaults
+sweep: osdi
+	python3 scripts/sweep.py --jobs 2 --out build/sweep $(if $(SWEEP_PARAMS),--params $(SWEEP_PARAMS))
+
+# DATASHEET PLOTS: from the spec folder of a whole signoff run and the full sweep (needs matplotlib)
+plots:
+	python3 scripts/datasheet_plots.py build/signoff/ladvane/spec build/sweep/sweep.csv doc
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -19,7 +19,7 @@ xgap vdd 0 hi1 hi2 hi3 hi4 lo1 lo2 lo3 lo4 vcm t1 t2 t3 t4 run gap_hold
 xmatrix vdd 0 rp1 rp2 rp3 rp4 rn1 rn2 rn3 rn4 t1 t2 t3 t4 inp_s inn_s fbp fbn spin_matrix
 xrfb vdd 0 wide aop aon fbp fbn rfb
 xamp vdd 0 ib_pre vcm inp inn aop aon cmo cmc chop outp outn preamp
-xservo vdd 0 ib_servo servo_en aop aon sop son offset_servo
+xservo vdd 0 ib_servo servo_en 0 aop aon sop son offset_servo
 
 * KLU finds the 25 mT operating point at slow_cold by source stepping where the default
 * solver falls to the transient fallback. This deck has no .noise, which KLU would break.

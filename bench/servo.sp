@@ -20,7 +20,7 @@ eaon aon cm dif 0 -0.5
 vfbp fbp 0 0.8
 vfbn fbn 0 0.8
 
-xservo vdd_servo 0 ib_servo en aop aon fbp fbn offset_servo
+xservo vdd_servo 0 ib_servo en 0 aop aon fbp fbn offset_servo
 
 .control
 set num_threads=1

@@ -1,31 +1,27 @@
-Ladvane spinning channel with full-scale field of both signs in both ranges
+Ladvane spinning channel with full-scale field of both signs, one range
 
+* channel_run.py sets wide (1 for the 25 mT range) and full_scale (T)
 .include bench/include/channel.inc
-.include bench/include/spin_controls.inc
+.include bench/include/sequencer.inc
 
+.param preset=1
 .model quad hall_quad offset_mt=10 rc1=1.5 rc2=0.75 rc3=2.25 rc4=0.75
-vservo c_servo_en 0 {vdd}
-vwide c_wide 0 {vdd}
+vreset c_reset 0 {vdd}
+vwide_req c_wide_req 0 {wide*vdd}
 
-* full scale from 1 us, the other sign from inside the gap at 200 us
-vbz bz 0 PWL(0 0 1u 25m 200.04u 25m 200.06u -25m)
+* full scale from 1 us, the other sign from inside the gap at 125 us
+vbz bz 0 PWL(0 0 1u {full_scale} 125.04u {full_scale} 125.06u {-full_scale})
 
 .control
 set num_threads=1
 save outp outn vdd t1 t2 t3 t4 xdut.xcore.aop xdut.xcore.aon i(vsupply) i(vref_sense) i(vref_other)
 
-* each range starts from its own operating point at zero field, and its first cycle is discarded
-tran 5n 300u 100u 20n
+* the run starts from its own operating point in phase 4 at zero field and measures the cycles
+* from 25 us
+tran 5n 225u 24.9u 20n
 let vd = v(outp) - v(outn)
 let isc = abs(i(vref_sense) - i(vref_other)) / 2
-wrdata spin_r25.dat vd v(xdut.xcore.aop) v(xdut.xcore.aon) v(t1) v(t2) v(t3) v(t4) v(vdd) i(vsupply) isc
-
-alter vwide dc = 0
-alter @vbz[pwl] = [ 0 0 1u 5m 200.04u 5m 200.06u -5m ]
-tran 5n 300u 100u 20n
-let vd = v(outp) - v(outn)
-let isc = abs(i(vref_sense) - i(vref_other)) / 2
-wrdata spin_r5.dat vd v(xdut.xcore.aop) v(xdut.xcore.aon) v(t1) v(t2) v(t3) v(t4) v(vdd) i(vsupply) isc
+wrdata run.dat vd v(xdut.xcore.aop) v(xdut.xcore.aon) v(t1) v(t2) v(t3) v(t4) v(vdd) i(vsupply) isc
 .endc
 
 .end

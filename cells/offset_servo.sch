@@ -8,6 +8,7 @@ C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -360 0 0 {name=p3 lab=ib}
 C {devices/ipin.sym} -400 -340 0 0 {name=p4 lab=en}
+C {devices/ipin.sym} -400 -330 0 0 {name=p9 lab=fast}
 C {devices/ipin.sym} -400 -320 0 0 {name=p5 lab=inp}
 C {devices/ipin.sym} -400 -300 0 0 {name=p6 lab=inn}
 C {devices/opin.sym} -400 -280 0 0 {name=p7 lab=outp}
@@ -433,3 +434,37 @@ C {devices/lab_pin.sym} 7200 450 0 1 {name=l265 lab=vss}
 C {devices/capa.sym} 7200 590 0 0 {name=CW4 value=10f lvs_ignore=open}
 C {devices/lab_pin.sym} 7200 560 0 1 {name=l266 lab=vc}
 C {devices/lab_pin.sym} 7200 620 0 1 {name=l267 lab=vss}
+T {FAST ACQUISITION} 8340 0 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8400 80 0 0 {name=MF1 W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8420 50 0 1 {name=l301 lab=ct}
+C {devices/lab_pin.sym} 8380 80 0 0 {name=l302 lab=fg}
+C {devices/lab_pin.sym} 8420 110 0 1 {name=l303 lab=vss}
+C {devices/lab_pin.sym} 8420 80 0 1 {name=l304 lab=vss}
+T {about 0.1 uA of tail in fast mode, 8000 times the slow tail} 8490 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8400 250 0 0 {name=MF2 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8420 220 0 1 {name=l305 lab=fg}
+C {devices/lab_pin.sym} 8380 250 0 0 {name=l306 lab=fast}
+C {devices/lab_pin.sym} 8420 280 0 1 {name=l307 lab=ib}
+C {devices/lab_pin.sym} 8420 250 0 1 {name=l308 lab=vss}
+T {T-gate from the ib diode} 8490 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8400 420 0 0 {name=MF3 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8420 390 0 1 {name=l309 lab=ib}
+C {devices/lab_pin.sym} 8380 420 0 0 {name=l310 lab=fastb}
+C {devices/lab_pin.sym} 8420 450 0 1 {name=l311 lab=fg}
+C {devices/lab_pin.sym} 8420 420 0 1 {name=l312 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 8400 590 0 0 {name=MF4 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8420 560 0 1 {name=l313 lab=fg}
+C {devices/lab_pin.sym} 8380 590 0 0 {name=l314 lab=fastb}
+C {devices/lab_pin.sym} 8420 620 0 1 {name=l315 lab=vss}
+C {devices/lab_pin.sym} 8420 590 0 1 {name=l316 lab=vss}
+T {holds MF1 off, so it adds no leakage to the pA tail at 105 C} 8490 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8400 760 0 0 {name=MF5 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8420 730 0 1 {name=l317 lab=fastb}
+C {devices/lab_pin.sym} 8380 760 0 0 {name=l318 lab=fast}
+C {devices/lab_pin.sym} 8420 790 0 1 {name=l319 lab=vss}
+C {devices/lab_pin.sym} 8420 760 0 1 {name=l320 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 8400 930 0 0 {name=MF6 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8420 900 0 1 {name=l321 lab=vdd}
+C {devices/lab_pin.sym} 8380 930 0 0 {name=l322 lab=fast}
+C {devices/lab_pin.sym} 8420 960 0 1 {name=l323 lab=fastb}
+C {devices/lab_pin.sym} 8420 930 0 1 {name=l324 lab=vdd}

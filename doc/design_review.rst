@@ -65,13 +65,18 @@ yet says so, and the part stands in ``signoff/pending``.
      - minor
      - The sequencer retimes wide to a cycle boundary and runs a warm-up cycle. Benches
        discard the first cycle after a range change.
-     - Sequencer bench (not built yet). The offset and spin benches change range in the gap
-       after a cycle and discard the next cycle.
+     - Sequencer testbench (row sequencer_bench): wide changes only at the gap that starts
+       phase 1 and restarts the fast cycles and one discarded cycle, and reset does the same.
+       The offset and spin benches run each range from its own operating point and discard
+       the first cycle.
    * - R8
      - A later integrating converter sees the output chopper's charge injection.
      - minor
-     - Valid window from 12.5 us to 25 us, stated in the datasheet.
-     - None until the converter exists. Known limit.
+     - The sequencer's valid output is high from 12.5 us to 25 us of each phase, and the
+       datasheet states the window.
+     - Sequencer testbench checks the window (row sequencer_bench). The converter's own
+       case has no test until the converter exists, a known limit listed in
+       ``signoff/pending``.
    * - R9
      - The servo supplies any DC test current, so a DC impedance run measures the servo.
      - minor
@@ -86,10 +91,12 @@ yet says so, and the part stands in ``signoff/pending``.
      - After reset the servo starts at zero or wound up, while valid rises after one
        discarded cycle, so many cycles are marked valid with clipped outputs.
      - serious
-     - The sequencer must hold the servo while all selects are low, run a fast acquisition
-       after reset, and keep valid low until the servo has settled.
-     - Not built yet (sequencer). Listed in ``signoff/pending`` with one start from reset
-       without a preset servo state as its test.
+     - The sequencer holds the servo at zero current while reset keeps every select low,
+       runs it in fast acquisition for the first six cycles after reset and after a range
+       change, then discards one cycle before valid rises.
+     - Start bench at slow_cold in both ranges, from reset without a preset servo state,
+       full-scale field and a 3-sigma amplifier offset (rows start_first_valid and
+       start_offset); sequencer testbench (row sequencer_bench).
    * - S2
      - slow_cold, full scale: an nfet-only output chopper is off near 1.03 V, so the high
        output stops near 0.9 V and a 1 mT bench hides it.
@@ -206,6 +213,9 @@ yet says so, and the part stands in ``signoff/pending``.
      - slow_cold, start from reset: a weak-inversion servo input slews at 2.8 uA/ms and needs
        2.7 ms to find 7.8 uA.
      - serious
-     - Fast acquisition with an input linear over about +/-0.3 V, the count of fast cycles set
-       by a bench.
-     - Not built yet (sequencer). Listed in ``signoff/pending`` as sequencer_servo_start.
+     - The servo's fast input adds about 0.1 uA to its input pair's tail. The pair sits
+       behind the 1/8 attenuator, so it is linear over about +/-0.3 V of aop - aon, and the
+       output ramps at about 60 uA/ms. The start bench set the count of fast cycles to six.
+     - Start bench at slow_cold in both ranges (rows start_first_valid and start_offset),
+       which prints the first cycle with both outputs in range and the time to the first
+       valid window.

@@ -18,9 +18,10 @@ SWING = (0.3, 1.3)  # amplifier outputs must stay inside in the valid windows, o
 EDGE = 1e-12  # rounding of window edges against the end of the data
 FAILED = 1e6  # printed in place of a figure that could not be trusted
 
-# BENCH SCHEDULES: each range runs from its own operating point and its first cycle is discarded
-OFFSET_CYCLE = 100e-6
-SPIN_CYCLES = {"pos": 100e-6, "neg": 200e-6}
+# BENCH SCHEDULES: each run starts from its own operating point in phase 4, so its first cycle
+# starts after the gap at 25 us
+OFFSET_CYCLE = 25e-6
+SPIN_CYCLES = {"pos": 25e-6, "neg": 125e-6}
 SCALES = ("r25", "r5")
 SIGNS = ("pos", "neg")  # raw offset of the plate, +10 mT and -10 mT
 SAMPLE_SIGN = "neg"  # the sign that is worse at tt carries the mismatch samples

@@ -8,10 +8,13 @@ MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 
 # Gates on these nets are switches or logic, which sit in triode or off by design
 LOGIC_GATES = re.compile(r"^(chop|chb|chd|en|enb|end|run|runb|hold|holdb|stop|go|nh|nl|wide|wide_on|wide_off|"
-                         r"(hi|lo|rp|rn)b?[1-4]\w*|(en|enb|sb)[1-4]|\w*_on|\w*_off)$")
+                         r"(hi|lo|rp|rn)b?[1-4]\w*|(en|enb|sb)[1-4]|\w*_on|\w*_off|fast|fastb)$")
 
 # Start-up devices sit off once the bias generator runs
 STARTUP = {("bias_gen", "xms1"), ("bias_gen", "xms2"), ("bias_gen", "xms3")}
+
+# The fast-acquisition tail is off outside the start from reset
+FAST_ONLY = {("offset_servo", "xmf1")}
 
 
 def joined_lines(text):
@@ -56,7 +59,7 @@ def probes(subcircuits, top, prefix):
         model = next((field for field in fields[1:] if MOS.fullmatch(field)), None)
         if model is not None:
             gate = fields[2]
-            if LOGIC_GATES.match(gate) or (top, name) in STARTUP:
+            if LOGIC_GATES.match(gate) or (top, name) in STARTUP | FAST_ONLY:
                 continue
             found.append(f"m.{prefix}.{name}.m{model}")
             continue

@@ -91,16 +91,19 @@ def test_offset_fails_when_outputs_leave_their_range(tmp_path):
 
 
 def spin_run(gain_v_per_mt, full_scale_mt=25, isc=158e-9, early_error=0.0, supply_ma=5.0):
-    """Demodulated output of one range with full scale of each sign, the first cycle discarded."""
-    time = np.arange(0, 300e-6 + STEP / 2, STEP)
-    fields = [full_scale_mt, full_scale_mt, -full_scale_mt]
-    levels = [field * gain_v_per_mt for field in fields for _ in range(4)]
+    """Demodulated output of one range, full scale up to the negative cycle and the other sign in it."""
+    first, negative = demod.SPIN_CYCLES["pos"], demod.SPIN_CYCLES["neg"]
+    time = np.arange(0, negative + demod.CYCLE + STEP / 2, STEP)
+    phases = int(round((negative + demod.CYCLE) / demod.PHASE))
+    levels = [(full_scale_mt if k * demod.PHASE < negative else -full_scale_mt) * gain_v_per_mt
+              for k in range(phases)]
     vd = phase_steps(time, levels)
     if early_error:
-        # an error that decays just after the start of the valid window in phase 3 of cycle 2
-        start = 100e-6 + 2 * demod.PHASE
+        # an error that decays just after the start of the valid window in phase 3 of the first cycle
+        start = first + 2 * demod.PHASE
         late = (time >= start) & (time < start + demod.SETTLED + 1e-6)
-        vd[late] += early_error * levels[6] * np.clip((start + demod.SETTLED + 1e-6 - time[late]) / 1e-6, 0, 1)
+        third = int(round(start / demod.PHASE))
+        vd[late] += early_error * levels[third] * np.clip((start + demod.SETTLED + 1e-6 - time[late]) / 1e-6, 0, 1)
     flat = np.full_like(time, 1.0)
     terminals = {f"t{k}": flat * 0.8 for k in range(1, 5)}
     return {
@@ -183,15 +186,16 @@ def test_gap_range_sees_only_the_gaps(tmp_path):
 def test_bias_error_separates_reacquisition_from_static_error(tmp_path):
     run = spin_run(nominal())
     time = run["time"]
-    # phase 3 of cycle 2 drives t3 high: 1.3005 V at its end, 1.3020 V at 2 us, and t1 low at 0.3 V
-    start = 100e-6 + 2 * demod.PHASE
+    # phase 3 of the first cycle drives t3 high: 1.3005 V at its end, 1.3020 V at 2 us, t1 low at 0.3 V
+    first = demod.SPIN_CYCLES["pos"]
+    start = first + 2 * demod.PHASE
     inside = (time >= start) & (time < start + demod.PHASE + STEP / 2)
     run["t3"] = np.where(inside, 1.3005 + 0.0015 * np.exp(-(time - start - 2e-6) / 1e-6), run["t3"])
     run["t1"] = np.where(inside, 0.3, run["t1"])
     for k, (high, low) in enumerate(((1, 3), (2, 4), (3, 1), (4, 2))):
         if k == 2:
             continue
-        phase = (time >= 100e-6 + k * demod.PHASE) & (time < 100e-6 + (k + 1) * demod.PHASE + STEP / 2)
+        phase = (time >= first + k * demod.PHASE) & (time < first + (k + 1) * demod.PHASE + STEP / 2)
         run[f"t{high}"] = np.where(phase, 1.3, run[f"t{high}"])
         run[f"t{low}"] = np.where(phase, 0.3, run[f"t{low}"])
     result = figures(tmp_path, "spin", run, spin_run(nominal() * 5, 5))
@@ -201,7 +205,7 @@ def test_bias_error_separates_reacquisition_from_static_error(tmp_path):
 
 def test_truncated_file_fails(tmp_path):
     run = spin_run(nominal())
-    keep = run["time"] < 250e-6
+    keep = run["time"] < demod.SPIN_CYCLES["neg"] + demod.CYCLE / 2
     short = {key: value[keep] for key, value in run.items()}
     with pytest.raises(ValueError):
         figures(tmp_path, "spin", short, spin_run(nominal() * 5, 5))

@@ -9,7 +9,7 @@
 nplate t1 t2 t3 t4 0 bz quad
 xdut vdd 0 t1 t2 t3 t4 vrefh vrefl vcm
 + hi1 hi2 hi3 hi4 lo1 lo2 lo3 lo4 rp1 rp2 rp3 rp4 rn1 rn2 rn3 rn4
-+ chop wide servo_en outp outn ladvane
++ chop wide servo_en servo_fast outp outn ladvane
 
 * Hint the virtual ground and the amplifier outputs at 0.8 V. Without it the operating point at
 * slow_cold fails gmin and source stepping, and ngspice's transient fallback leaves the offset

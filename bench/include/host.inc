@@ -32,6 +32,7 @@ rrn4 c_rn4 rn4 500
 rchop c_chop chop 500
 rwide c_wide wide 500
 rservo c_servo_en servo_en 500
+rservo_fast c_servo_fast servo_fast 500
 
 * NEXT STAGE: 200 kohm and 1 pF a side to 0.8 V
 vload load 0 0.8

@@ -18,3 +18,4 @@ vrn1 c_rn1 0 0
 vrn2 c_rn2 0 0
 vrn3 c_rn3 0 0
 vchop c_chop 0 0
+vservo_fast c_servo_fast 0 0

@@ -1,0 +1,5 @@
+module ladvane_model (
+  input  logic [3:0] hi, lo, rp, rn
+  output real        vout
+);
+endmodule

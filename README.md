@@ -8,7 +8,10 @@ suppresses the JFET-effect offset that current biasing leaves. The bias amplifie
 pre-amplifier close their loops around the switches (Kelvin sensing), the plate is spun through
 four phases of 25 us, and the output chopper demodulates the Hall signal. Two ranges, 25 mT and
 5 mT, are selected by the feedback resistance (25k or 125k a side). The macro runs from 1.62 V to
-1.98 V over -40 C to 105 C.
+1.98 V over -40 C to 105 C. A SystemVerilog sequencer at 10 MHz makes every switch control with a
+one-clock break-before-make gap, moves the chopper in the middle of that gap, marks the valid half
+of each phase, and runs the offset servo's fast acquisition after reset and after a range change.
+doc/datasheet.md describes the macro for its users.
 
 ```
             vrefh 1.3 V                                  vcm 0.8 V
@@ -90,10 +93,14 @@ field sweep with the nonlinearity row, and the datasheet.
     make test       # pytest, then `signoff run` on every configuration in signoff/, then the open items
     make layout     # runs the Magic scripts in layout/ into build/layout
     make crossings  # the short benches at the crossed corners of crossings/, outside CI
+    make sweep      # the full field sweep through the plate and the real-number model, outside CI
     make png        # doc/drawn_core.png from the drawn leaves (needs the klayout module of $PYTHON_EXE)
+    make plots      # the datasheet's plots from a whole signoff run and `make sweep` (needs matplotlib)
 
 `.ci/run` installs the Python packages (numpy, scipy, pytest) and runs `make test`. It needs the
-tools of the chip machine image on the path: ngspice, xschem, openvaf, magic and `signoff`.
+tools of the chip machine image on the path: ngspice, xschem, openvaf, magic, iverilog, yosys,
+openroad with the OpenROAD flow in $FLOW_HOME, and `signoff`. matplotlib is needed only by
+`make plots`, which CI does not run.
 
 `signoff` is the sign-off tool this project needs. It simulates the benches at the corners and
 mismatch samples of the locked specification table (signoff/ladvane.limits.toml) and judges each
@@ -107,11 +114,13 @@ yet.
 |---|---|
 | cells/ | xschem leaf cells: bias_gen, bias_amp_hi, bias_amp_lo, gap_hold, spin_matrix, rfb, preamp, offset_servo |
 | layout/ | Magic Tcl scripts of the drawn leaves: preamp, spin_matrix, rfb |
-| crossings/ | the configuration of the crossed corners, run outside CI |
 | spice/ | readout_core.spice and ladvane.spice, the levels above the leaves |
-| model/ | hall_quad.va, the Verilog-A bench model of the plate quad (OpenVAF) |
-| bench/ | ngspice testbenches, one per bench of the specification table, and their shared fixtures |
-| scripts/ | demodulation of spin cycles, the noise-contributor report, the margin probes, the finger merge of extracted netlists, the layout picture |
+| rtl/ | seq.sv, the spin-and-chop sequencer |
+| flow/ | the OpenROAD flow of the sequencer: configuration, constraints and the script that runs it |
+| model/ | hall_quad.va, the Verilog-A bench model of the plate quad (OpenVAF), and ladvane_model.sv, the real-number model of the channel |
+| bench/ | ngspice testbenches, the co-simulation wrapper of the sequencer (bench/include), and the Icarus testbenches of the sequencer, the model and the sweep |
+| crossings/ | the configuration of the crossed corners, run outside CI |
+| scripts/ | the co-simulated channel runs, demodulation of spin cycles, the start from reset, the model bench, the field sweep, the noise-contributor report, the margin probes, the finger merge of extracted netlists, the layout picture and the datasheet plots |
 | signoff/ | the sign-off configurations of the channel and the drawn core, the locked tables and the open items |
-| tests/ | pytest tests of the plate model and the scripts, and the planted faults |
-| doc/ | design notes and the design review |
+| tests/ | pytest tests of the plate model and the scripts, their inputs, and the planted faults |
+| doc/ | datasheet, design notes, design review and plots |

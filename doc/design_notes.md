@@ -9,9 +9,11 @@ a note says otherwise. The plate is the Verilog-A model in model/hall_quad.va.
 The channel is built as planned: a beta-multiplier bias generator, two Kelvin bias amplifiers with
 four output transistors each, the spin matrix, the feedback resistors with their range switch, a
 two-stage folded-cascode pre-amplifier with output common-mode feedback and output chopper, and
-an offset servo. The benches drive the switch controls with PULSE sources (5 ns edges, 500 ohm
-source resistance) in the phase order and deadband of the plan, and load each output with
-200 kohm and 1 pF to 0.8 V.
+an offset servo. The benches that run spin cycles (offset, spin, start and the model bench's
+transistor run) drive the switch controls from the sequencer in rtl/, co-simulated in Icarus
+under d_cosim, through dac bridges with 5 ns edges and the host's 500 ohm source resistance. The
+static benches (zin, loops, noise, margins) hold phase 1 with DC sources. Each output is loaded
+with 200 kohm and 1 pF to 0.8 V.
 
 ### Pre-amplifier outputs swing to the rails in the deadband
 - Seen: in the 100 ns gap between phases all readout switches are open, the pre-amplifier runs
@@ -282,6 +284,46 @@ source resistance) in the phase order and deadband of the plan, and load each ou
   and does not change its crossover (0.31 Hz at slow_cold) or phase margin (90 degrees). Every
   operating point of the offset, spin and loop benches now converges without the fallback.
 
+### Fast acquisition from reset
+- Seen: the servo's slow loop crosses at 0.3 Hz to 2.6 Hz, so a start with the servo at zero takes
+  seconds, and its picoampere tail slews the output at about 0.01 uA/ms.
+- Fix: a fast input `fast`. MF1 (W=0.42 L=8) adds about 0.1 uA to the input pair's tail, 8000
+  times the slow tail, through a T-gate from the ib diode. The pair already sits behind the 1/8
+  attenuator, so it stays linear over about +/-0.3 V of aop - aon. While fast is low MF4 holds
+  MF1's gate at vss, so it adds no leakage to the slow tail at 105 C.
+- Servo alone in a scratch bench, closed through 2 x 125 kohm or 2 x 25 kohm with the channel's
+  output clamped at +/-1.4 V, from zero current to a need of 7.8 uA either way: within 20 mV of
+  balance 0.37 ms (5 mT range) and 0.91 ms (25 mT range) after enable at slow_cold, 0.25 ms and
+  0.65 ms at tt. Open loop at tt with its input saturated it ramps at 60 uA/ms, against the
+  13 uA/ms that A2 asks for. The model bench's AC run gives a fast-mode crossover of 4 kHz in the
+  5 mT range at tt.
+- A servo-alone transient at the default reltol of 1e-3 froze the attenuated input within about
+  20 uV of balance while aop - aon drifted by 14 mV, because the Newton tolerance at 0.8 V is
+  0.8 mV. At reltol 1e-4 it settled within 1 mV. In the channel the Hall square wave keeps the
+  pair moving, and the fast mode settled aop - aon to 0.1 mV in the 5 mT range at slow_cold, so
+  the channel benches keep the default tolerance.
+- Seen in the start bench: leaving fast mode steps the servo current by about 0.35 uA at
+  slow_cold (17 mV on aop - aon in the 25 mT range, 93 mV in the 5 mT range). Cause: the load
+  mirror's gate must move about 0.3 V from the fast to the slow current, and the mirror keeps
+  sourcing the fast current into vm meanwhile, about 0.4 pC onto the 60 pF. The step is steady
+  at the amplifier, so the chopper removes it, and the slow loop takes it out over seconds. It
+  costs output swing only (5 mT range at slow_cold and full scale: outputs 0.36 V to 1.09 V). It
+  is left as a known limit.
+
+### Count of fast cycles
+The start bench (bench/start.sp, slow_cold, both ranges, full-scale field through acquisition,
+the servo at zero in reset) first ran with 10 fast cycles and 1 mV of amplifier offset, the span
+budget's worst case. Both ranges had aop and aon inside 0.3 V to 1.3 V from the second cycle on.
+The fast loop's error on aop - aon fell from 105 mV to 20 mV over cycles 2 to 10 in the 25 mT
+range (a time constant of about 4.5 cycles) and from 182 mV to 0.1 mV in the 5 mT range. Six
+fast cycles leave about 46 mV in the 25 mT range, of the order of the mode-switch step, so
+FAST_CYCLES is 6. The first valid window then comes 712.75 us after reset in both ranges (one
+discarded cycle, then 12.5 us into the next). With 1 mV of amplifier offset the first valid
+cycles read 49.8 uT and 49.2 uT at zero field, which is the known 65.5 uT per mV of the
+amplifier's offset across the plate's orientation-dependent conductance (about 49 uT per mV at
+slow_cold), not an error of the start. The bench in CI carries the 3-sigma offset instead (0.3 mV,
+from the mismatch samples' 19.9 uT at 65.5 uT per mV) and holds the result to the 3-sigma limit.
+
 ## Drawn core
 
 The pre-amplifier, the spin matrix and the feedback resistors are drawn by one Magic Tcl script
@@ -364,6 +406,85 @@ the slice centres.
   to L=39.3 so the currents stay within 1.5 % of their former values. The change from 1.62 V to
   1.98 V is now 0.2 % or less at tt, slow_cold, fast_hot and ff, 1.98 V, -40 C (dc sweeps of the
   bias generator), and the crossing reads 1.8 us. The planted start-up fault still fails.
+
+## Sequencer and co-simulation
+
+The sequencer (rtl/seq.sv) counts four phases of 250 clocks at 10 MHz. Count 0 of each phase is
+the gap with every select low, chop moves on the falling edge in the middle of that clock, and
+valid is high for counts 125 to 249 in cycles that are neither fast nor discarded. A range
+request is synchronised and applied at the gap that starts phase 1, and it restarts the fast
+cycles and the discarded cycle as reset does. Its own testbench (bench/seq/tb_seq.sv) compares
+every output at every clock with a reference sequence, checks chop, deadband, range retiming and
+reset, and demodulates the real-number model's output. With the deadband removed (the planted
+logic fault) it counts 732 failures.
+
+### The co-simulator's outputs at the operating point
+- Seen: every output of d_cosim is low at the operating point and arrives only after its output
+  delay, so a bench would start from the gap with the servo off and need the whole start.
+- Fix: bench/include/seq_channel.sv presets the sequencer to count 0 of phase 4 after
+  acquisition (by hierarchical assignment at 0.1 ns, once the inputs have arrived), and
+  bench/include/sequencer.inc holds the phase-4 controls, chop, servo_en and wide high through
+  XSPICE gates of 1 ps until 75 ns, when the preset sequencer drives them. The first gap comes at
+  25 us, so each run measures the cycle from 25 us and every measured phase follows a real gap.
+  The first cycle after the operating point had been discarded before. In one offset run at tt
+  and one at slow_cold (5 mT range, -10 mT) the cycles from 0, 25, 50, 75 and 100 us agreed
+  within 0.007 uT, so the shorter runs (125 us for offset and the model bench, 225 us for spin)
+  save a third of the channel CPU time. The start bench sets preset=0 and starts from reset.
+
+### One analysis a process
+- Seen: a second `tran` in the same ngspice run hung with "mismatched XSPICE/co-simulator input
+  counts: 2/0", because the Icarus library cannot start a second simulation in one process.
+- Fix: the offset, spin and start benches are command benches. scripts/channel_run.py builds
+  one deck a case from bench/NAME.sp with the corner's header and cells, compiles the sequencer
+  into the run folder, runs ngspice, fails on any error or on a port-count mismatch, and passes
+  the waveforms to scripts/demod.py or scripts/start.py. A mismatch sample runs the -10 mT cases
+  only, as before.
+
+### Time reversal
+- Seen: with an output delay of 1 ns, d_cosim reported time reversals of up to 9.3 ns, where
+  ngspice rejected a step that Icarus had already run (mostly at the chop edge and in reset).
+  d_cosim cuts a step back when an output comes earlier than the step's end less the delay, and
+  it cannot take Icarus back.
+- Fix: the output delay is 50 ns, the largest step of these benches, and the sequencer's clock is
+  shifted by 50 ns, so the selects still change on multiples of 100 ns. An offset run at tt then
+  showed no reversal. channel_run.py still accepts a reversal of up to 25 ns (half the 50 ns from
+  the chop edge to the select edges) and fails a run with a larger one.
+- The co-simulated runs take about 25 % more time points than the PULSE-driven ones, almost all
+  in the first 200 ns of each phase, where ngspice steps in tens of picoseconds as the selects
+  cross the logic threshold. Neither 1 ns bridge edges nor an RC-shaped edge changed that. The
+  cause was not found.
+
+### Flow
+flow/run.py runs the kit's stock OpenROAD flow for sky130hd with the slow and fast Liberty files,
+a 100 ns clock and a 5 % derate. Synthesis merges the select flip-flops that always carry the
+same value (for example hi1, lo3, rp2 and rn4), so the routed block has 28 flip-flops. The outputs
+carry an output delay of half a period, so every select and chop edge settles within 50 ns of its
+clock edge. The worst hold path is the removal check on the internal reset at the fast corner.
+
+## Real-number model
+
+model/ladvane_model.sv updates every 10 ns. The pre-amplifier output follows the plate current
+of the active phase times 2 Rfb and Rs/(Rs + Zin), first order with the loop's crossover, plus
+noise of the .noise floor from a seeded normal generator. The servo integrates aop - aon at its
+slow or fast rate within its span, and the output chopper inverts with chop. The model bench
+(scripts/model_bench.py) takes every parameter from block simulations at the corner: rfb per side
+and range, the plate's read resistance and currents per phase, Zin and the crossover from the
+drawn core, the noise floor, and the servo's rates and span. It then runs the model and the
+transistor channel (one co-simulated run a range, the cycle after a discarded one at full scale)
+and compares their output per mT.
+
+- The model adds the two sides' feedback resistances. With one unit left out of the p side (the
+  planted model fault) the transistors behaved like about 33.5k of 37.5k in the 25 mT range in
+  a hand check at tt, so the agreement row failed too (12 %), as well as the model's gain row
+  (24.9 % against 3 %).
+
+## Field sweep
+
+scripts/sweep.py takes the plate's four phase currents from DC sweeps of the Verilog-A plate at
+each raw offset, runs the sequencer and the model over the points in Icarus (a reset at each new
+raw offset, so the servo reacquires), and demodulates each spin cycle from the valid samples.
+The straight-line error is set by the model's seeded noise, about 7 uT rms a cycle (0.03 % of
+full scale), not by the plate or the model. CI runs a short sweep; the full one is `make sweep`.
 
 ## Corners and crossings
 
