@@ -14,8 +14,8 @@ vwide_req c_wide_req 0 {wide*vdd}
 set num_threads=1
 save outp outn xdut.xcore.aop xdut.xcore.aon i(vref_sense) i(vref_other)
 
-* the run starts from its own operating point in phase 4 and measures the cycle from 25 us
-tran 5n 125u 24.9u 50n
+* the run starts from its own operating point in phase 4 and measures the cycle from 5 us
+tran 5n 105u 4.9u 50n
 let vd = v(outp) - v(outn)
 let isc = abs(i(vref_sense) - i(vref_other)) / 2
 wrdata run.dat vd v(xdut.xcore.aop) v(xdut.xcore.aon) isc

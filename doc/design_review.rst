@@ -57,8 +57,9 @@ yet says so, and the part stands in ``signoff/pending``.
    * - R6
      - A 2-core machine: 33 spin runs with field steps overrun the CI time.
      - serious
-     - Mismatch samples run the zero-field offset bench only, both ranges in one run; field
-       steps only at the three corners; every transient sets its maximum step.
+     - Mismatch samples run the zero-field offset bench only, at -10 mT in both ranges; field
+       steps only at the three corners; every transient sets its maximum step and measures
+       the first cycle after the gap at 5 us.
      - CPU time of one offset run and the CI wall time in ``doc/design_notes.md``.
    * - R7
      - wide changes inside a cycle, so the cycle mixes gains and shows -2.5 mT of offset.

@@ -55,8 +55,9 @@ def transfer(sweep, path, source):
 def offset_against_raw(sweep, path, source):
     zero = sweep["field_mt"] == 0
     gain = np.polyfit(sweep["field_mt"][sweep["offset_mt"] == 0], sweep["vout_v"][sweep["offset_mt"] == 0], 1)[0]
+    order = np.argsort(sweep["offset_mt"][zero])
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(sweep["offset_mt"][zero], sweep["vout_v"][zero] / gain * 1e3, "o-")
+    axes.plot(sweep["offset_mt"][zero][order], (sweep["vout_v"][zero] / gain * 1e3)[order], "o-")
     axes.axhline(10, color="r", linestyle="--", linewidth=0.8)
     axes.axhline(-10, color="r", linestyle="--", linewidth=0.8)
     axes.set_xlabel("raw offset of the plate (mT)")
@@ -89,6 +90,14 @@ def spin_cycle(data, path, source):
     finish(figure, path, source)
 
 
+def device_label(name):
+    """xdut.xcore.xamp.x1 for onoise.m.xdut.xcore.xamp.x1.msky130_fd_pr__nfet_01v8_lvt."""
+    name = name[len("onoise"):].lstrip("._")
+    if name.startswith("m."):
+        name = name[2:]
+    return name.split(".msky130")[0]
+
+
 def noise_contributors(raw, path, source):
     data = noise_report.read_ascii_raw(raw)
     floor, shares = noise_report.contributors(data)
@@ -97,9 +106,9 @@ def noise_contributors(raw, path, source):
     figure, axes = plt.subplots(figsize=SIZE)
     axes.barh(range(len(names))[::-1], values)
     axes.set_yticks(range(len(names))[::-1])
-    axes.set_yticklabels([name[len("onoise"):].lstrip("._") for name in names], fontsize=7)
+    axes.set_yticklabels([device_label(name) for name in names], fontsize=7)
     axes.set_xlabel("input-referred noise at 20 kHz (nT/rtHz)")
-    axes.set_title(f"Largest contributors, 5 mT range, tt (.noise estimate, floor {floor * 1e9:.1f} nT/rtHz)")
+    axes.set_title(f"5 mT range, tt, .noise estimate: floor {floor * 1e9:.1f} nT/rtHz", fontsize=10)
     axes.grid(True, axis="x", alpha=0.3)
     finish(figure, path, source)
 

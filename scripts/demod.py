@@ -18,10 +18,10 @@ SWING = (0.3, 1.3)  # amplifier outputs must stay inside in the valid windows, o
 EDGE = 1e-12  # rounding of window edges against the end of the data
 FAILED = 1e6  # printed in place of a figure that could not be trusted
 
-# BENCH SCHEDULES: each run starts from its own operating point in phase 4, so its first cycle
-# starts after the gap at 25 us
-OFFSET_CYCLE = 25e-6
-SPIN_CYCLES = {"pos": 25e-6, "neg": 125e-6}
+# BENCH SCHEDULES: each run starts from its own operating point late in phase 4, so its first
+# cycle starts after the gap at 5 us
+OFFSET_CYCLE = 5e-6
+SPIN_CYCLES = {"pos": 5e-6, "neg": 105e-6}
 SCALES = ("r25", "r5")
 SIGNS = ("pos", "neg")  # raw offset of the plate, +10 mT and -10 mT
 SAMPLE_SIGN = "neg"  # the sign that is worse at tt carries the mismatch samples
@@ -205,7 +205,7 @@ def spin_figures(runs):
         figures[f"gain_error_pct_{scale}"] = error
         figures[f"settle_pct_{scale}"] = max(settling_pct(columns, start) for start in SPIN_CYCLES.values())
         figures[f"settle_us_{scale}"] = max(settle_time(columns, start) for start in SPIN_CYCLES.values()) * 1e6
-        figures[f"gap_min_v_{scale}"], figures[f"gap_max_v_{scale}"] = gap_range(columns)
+        figures[f"gap_min_v_{scale}"], figures[f"gap_max_v_{scale}"] = gap_range(columns, SPIN_CYCLES["pos"])
         low, high = output_range(columns, SPIN_CYCLES.values())
         figures[f"out_min_v_{scale}"] = low
         figures[f"out_max_v_{scale}"] = high

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import concurrent.futures
 import math
 import os
 import re
@@ -278,14 +279,18 @@ def run_model(work, parameter_file, plate_file, rtl):
 
 
 def run_channel(work):
-    """Output per mT of the transistor channel at full scale, one co-simulated run a range."""
+    """Output per mT of the transistor channel at full scale, one co-simulated run a range, both
+    ranges side by side."""
+    with concurrent.futures.ThreadPoolExecutor(len(RANGES)) as pool:
+        runs = {name: pool.submit(channel_run.run_case, BENCH / "channel.sp", f"channel_{name}",
+                                  {"wide": wide, "full_scale": demod.FULL_SCALE_MT[name] * 1e-3},
+                                  os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                  work / f"channel_{name}")
+                for name, wide in RANGES.items()}
+        data = {name: run.result() for name, run in runs.items()}
     gains = {}
-    for name, wide in RANGES.items():
-        data = channel_run.run_case(BENCH / "channel.sp", f"channel_{name}",
-                                    {"wide": wide, "full_scale": demod.FULL_SCALE_MT[name] * 1e-3},
-                                    os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                    work / f"channel_{name}")
-        columns = demod.read_wrdata(data, ["vd", "isc"])
+    for name in RANGES:
+        columns = demod.read_wrdata(data[name], ["vd", "isc"])
         gains[name] = demod.cycle_mean(columns, demod.OFFSET_CYCLE) / demod.FULL_SCALE_MT[name]
     return gains
 

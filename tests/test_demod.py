@@ -14,12 +14,17 @@ def write(path, columns, names):
     return path
 
 
+# phase boundaries of the benches: the first measured cycle starts after the gap at OFFSET_CYCLE
+SHIFT = demod.PHASE - demod.OFFSET_CYCLE % demod.PHASE
+
+
 def phase_steps(time, levels, tau=0.5e-6):
-    """Each phase settles exponentially from the previous level to its own."""
+    """Each phase settles exponentially from the previous level to its own. Level 0 is the part
+    of a phase before the first boundary."""
     values = np.zeros_like(time)
     previous = levels[0]
     for k, level in enumerate(levels):
-        start = k * demod.PHASE
+        start = k * demod.PHASE - SHIFT
         inside = (time >= start) & (time < start + demod.PHASE + STEP / 2)
         values[inside] = level + (previous - level) * np.exp(-(time[inside] - start) / tau)
         previous = level
@@ -29,7 +34,7 @@ def phase_steps(time, levels, tau=0.5e-6):
 def offset_run(residual_v, amplifier_offset_v=0.05, swing=0.1, isc=158e-9):
     """Demodulated zero-field output of one range: a steady amplifier offset chopped to +-, plus a residual."""
     time = np.arange(0, 200e-6 + STEP / 2, STEP)
-    signs = [1, -1, 1, -1] * 2
+    signs = [1, -1] * 5
     vd = phase_steps(time, [residual_v + s * amplifier_offset_v for s in signs])
     chopped = 0.8 + swing * np.sign(np.sin(2 * np.pi * time / demod.CYCLE * 2) + 1e-12)
     return {"time": time, "vd": vd, "aop": chopped, "aon": 1.6 - chopped, "isc": np.full_like(time, isc)}
@@ -90,19 +95,19 @@ def test_offset_fails_when_outputs_leave_their_range(tmp_path):
     assert result["offset_abs_ut_r25"] < 1e-3
 
 
-def spin_run(gain_v_per_mt, full_scale_mt=25, isc=158e-9, early_error=0.0, supply_ma=5.0):
+def spin_run(gain_v_per_mt, full_scale_mt=25, isc=158e-9, early_error=0.0, supply_ma=5.0, tau=0.5e-6):
     """Demodulated output of one range, full scale up to the negative cycle and the other sign in it."""
     first, negative = demod.SPIN_CYCLES["pos"], demod.SPIN_CYCLES["neg"]
     time = np.arange(0, negative + demod.CYCLE + STEP / 2, STEP)
-    phases = int(round((negative + demod.CYCLE) / demod.PHASE))
-    levels = [(full_scale_mt if k * demod.PHASE < negative else -full_scale_mt) * gain_v_per_mt
+    phases = int(round((negative + demod.CYCLE + SHIFT) / demod.PHASE))
+    levels = [(full_scale_mt if k * demod.PHASE - SHIFT < negative else -full_scale_mt) * gain_v_per_mt
               for k in range(phases)]
-    vd = phase_steps(time, levels)
+    vd = phase_steps(time, levels, tau)
     if early_error:
         # an error that decays just after the start of the valid window in phase 3 of the first cycle
         start = first + 2 * demod.PHASE
         late = (time >= start) & (time < start + demod.SETTLED + 1e-6)
-        third = int(round(start / demod.PHASE))
+        third = int(round((start + SHIFT) / demod.PHASE))
         vd[late] += early_error * levels[third] * np.clip((start + demod.SETTLED + 1e-6 - time[late]) / 1e-6, 0, 1)
     flat = np.full_like(time, 1.0)
     terminals = {f"t{k}": flat * 0.8 for k in range(1, 5)}
@@ -156,15 +161,13 @@ def test_settle_time_known_answer(tmp_path):
 
 
 def test_settle_time_catches_slow_range_in_both_orders(tmp_path):
-    slow = spin_run(nominal() * 5, 5)
-    slow["vd"] = phase_steps(slow["time"], [f * nominal() * 5 for f in (5, 5, -5) for _ in range(4)], tau=1e-6)
+    slow = spin_run(nominal() * 5, 5, tau=1e-6)
     fast = spin_run(nominal())
     result = figures(tmp_path, "spin", fast, slow)
     assert result["settle_us_r5"] == pytest.approx(np.log(2000), abs=0.06)
     assert result["settle_us"] == pytest.approx(np.log(2000), abs=0.06)
     fast_r5 = spin_run(nominal() * 5, 5)
-    slow_r25 = spin_run(nominal())
-    slow_r25["vd"] = phase_steps(slow_r25["time"], [f * nominal() for f in (25, 25, -25) for _ in range(4)], tau=1e-6)
+    slow_r25 = spin_run(nominal(), tau=1e-6)
     result = figures(tmp_path, "spin", slow_r25, fast_r5)
     assert result["settle_us"] == pytest.approx(np.log(2000), abs=0.06)
 
@@ -172,8 +175,9 @@ def test_settle_time_catches_slow_range_in_both_orders(tmp_path):
 def test_gap_range_sees_only_the_gaps(tmp_path):
     run = spin_run(nominal())
     time = run["time"]
-    in_gap = (time > 150e-6 + 20e-9) & (time < 150e-6 + 80e-9)
-    mid_phase = (time > 160e-6) & (time < 161e-6)
+    boundary = demod.SPIN_CYCLES["pos"] + 6 * demod.PHASE
+    in_gap = (time > boundary + 20e-9) & (time < boundary + 80e-9)
+    mid_phase = (time > boundary + 10e-6) & (time < boundary + 11e-6)
     run["t3"] = np.where(in_gap, 1.62, np.where(mid_phase, 1.75, run["t3"]))
     run["t1"] = np.where(in_gap, 0.12, run["t1"])
     result = figures(tmp_path, "spin", run, spin_run(nominal() * 5, 5))

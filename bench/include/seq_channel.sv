@@ -27,8 +27,8 @@ module seq_channel (
     end
   end
 
-  // PRESET: phase 4 running after acquisition, as the operating point of the benches has it, so
-  // the first cycle starts after the gap at 25 us.
+  // PRESET: phase 4 running after acquisition, as the operating point of the benches has it, 5 us
+  // before its end, so the first cycle starts after the gap at 5 us.
   // The inputs arrive from ngspice at the first time step, so the preset waits 0.1 ns for them.
   initial begin
     #0.1;
@@ -37,7 +37,7 @@ module seq_channel (
       sequencer.wide_sync = {2{wide_req}};
       sequencer.wide = wide_req;
       sequencer.phase = 2'd3;
-      sequencer.count = 8'd0;
+      sequencer.count = 8'd200;
       sequencer.acquire_count = sequencer.FAST_CYCLES + 1;
       sequencer.discard = 1'b0;
       {sequencer.hi, sequencer.lo, sequencer.rp, sequencer.rn} = {4'b1000, 4'b0010, 4'b0100, 4'b0001};

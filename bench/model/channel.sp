@@ -17,8 +17,8 @@ set num_threads=1
 save outp outn i(vref_sense) i(vref_other)
 
 * the run starts from its own operating point in phase 4 at zero field and measures the cycle
-* from 25 us
-tran 5n 125u 24.9u 50n
+* from 5 us
+tran 5n 105u 4.9u 50n
 let vd = v(outp) - v(outn)
 let isc = abs(i(vref_sense) - i(vref_other)) / 2
 wrdata run.dat vd isc

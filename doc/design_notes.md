@@ -421,15 +421,15 @@ logic fault) it counts 732 failures.
 ### The co-simulator's outputs at the operating point
 - Seen: every output of d_cosim is low at the operating point and arrives only after its output
   delay, so a bench would start from the gap with the servo off and need the whole start.
-- Fix: bench/include/seq_channel.sv presets the sequencer to count 0 of phase 4 after
+- Fix: bench/include/seq_channel.sv presets the sequencer to count 200 of phase 4 after
   acquisition (by hierarchical assignment at 0.1 ns, once the inputs have arrived), and
   bench/include/sequencer.inc holds the phase-4 controls, chop, servo_en and wide high through
   XSPICE gates of 1 ps until 75 ns, when the preset sequencer drives them. The first gap comes at
-  25 us, so each run measures the cycle from 25 us and every measured phase follows a real gap.
+  5 us, so each run measures the cycle from 5 us and every measured phase follows a real gap.
   The first cycle after the operating point had been discarded before. In one offset run at tt
   and one at slow_cold (5 mT range, -10 mT) the cycles from 0, 25, 50, 75 and 100 us agreed
-  within 0.007 uT, so the shorter runs (125 us for offset and the model bench, 225 us for spin)
-  save a third of the channel CPU time. The start bench sets preset=0 and starts from reset.
+  within 0.007 uT, so the shorter runs (105 us for offset and the model bench, 205 us for spin)
+  save about 45 % of the channel CPU time. The start bench sets preset=0 and starts from reset.
 
 ### One analysis a process
 - Seen: a second `tran` in the same ngspice run hung with "mismatched XSPICE/co-simulator input
