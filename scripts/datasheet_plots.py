@@ -86,7 +86,7 @@ def spin_cycle(data, path, source):
     bottom.set_xlabel("time in the cycle (us), valid windows shaded")
     bottom.set_ylabel("outp - outn (mV)")
     bottom.grid(True, alpha=0.3)
-    top.set_title("One spin cycle at slow_cold, 5 mT range, +5 mT, extracted core")
+    top.set_title("One spin cycle at slow_cold, 5 mT range, +5 mT, extracted core", fontsize=10)
     finish(figure, path, source)
 
 
@@ -122,8 +122,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     args.out.mkdir(parents=True, exist_ok=True)
     sweep = read_sweep(args.sweep)
-    transfer(sweep, args.out / "output_vs_field.png", f"full sweep, {args.label}")
-    offset_against_raw(sweep, args.out / "offset_vs_raw_offset.png", f"full sweep, {args.label}")
+    swept = f"make sweep with the tt model parameters of the {args.label}"
+    transfer(sweep, args.out / "output_vs_field.png", swept)
+    offset_against_raw(sweep, args.out / "offset_vs_raw_offset.png", swept)
     spin_cycle(args.run / "spin" / "slow_cold" / "spin_r5.dat", args.out / "spin_cycle_slow_cold.png", args.label)
     noise_contributors(args.run / "noise" / "tt" / "noise_r5.raw", args.out / "noise_contributors.png", args.label)
     return 0

@@ -26,29 +26,29 @@ doc/datasheet.md describes the macro for its users.
 
 ## Results
 
-The figures below come from the `.ci/run` of this tree on a clean clone (`signoff run` of
-signoff/ladvane.toml and signoff/readout_core.toml, 14 min 43 s wall on 8 cores). The channel's
-verdict is SIGNOFF OPEN: the failing rows are those of parts not built yet, and they and those
-parts are listed in `signoff/pending`, so CI passes, and nothing of the channel is signed off
-until they are done. In the channel benches
-the drawn leaves (preamp, spin_matrix, rfb) are their extracted netlists: Magic's capacitance-only extraction with each device's parallel fingers
-joined by scripts/merge_fingers.py. The bias generator, both bias amplifiers, gap_hold and the
-offset servo are xschem schematics with estimated wire loads and junction areas. Each value is
-the worst over tt, slow_cold and fast_hot, or the 3-sigma of 30 fixed-seed mismatch samples at
-tt where the row says so. Noise is a .noise estimate of one static phase, because ngspice has no
-periodic noise analysis.
+The figures below come from the `.ci/run` of commit 137233a on a clean clone with an empty HOME
+(`signoff run` of signoff/ladvane.toml and signoff/readout_core.toml, 28 min 35 s wall and
+148 min CPU on 8 cores). Both configurations end SIGNOFF PASS. In the channel benches the drawn
+leaves (preamp, spin_matrix, rfb) are their extracted netlists: Magic's capacitance-only
+extraction with each device's parallel fingers joined by scripts/merge_fingers.py. The bias
+generator, both bias amplifiers, gap_hold and the offset servo are xschem schematics with
+estimated wire loads and junction areas. The sequencer runs as RTL in Icarus, co-simulated
+under d_cosim in the offset, spin, start and model benches. Each value is the worst over tt,
+slow_cold and fast_hot, or the 3-sigma of 30 fixed-seed mismatch samples at tt where the row
+says so. Noise is a .noise estimate of one static phase, because ngspice has no periodic noise
+analysis.
 
 | Figure | Limit | Worst value | At | Views |
 |---|---|---|---|---|
-| Residual offset, 25 mT range, +/-10 mT raw offset | at most 10 uT | 0.054 uT | fast_hot | extracted core |
-| Residual offset, 5 mT range, +/-10 mT raw offset | at most 10 uT | 0.10 uT | tt | extracted core |
-| Residual offset 3-sigma, 25 mT range, 30 samples at -10 mT | at most 30 uT | 19.9 uT | tt | extracted core |
-| Residual offset 3-sigma, 5 mT range, 30 samples at -10 mT | at most 30 uT | 19.9 uT | tt | extracted core |
+| Residual offset, 25 mT range, +/-10 mT raw offset | at most 10 uT | 0.047 uT | fast_hot | extracted core |
+| Residual offset, 5 mT range, +/-10 mT raw offset | at most 10 uT | 0.051 uT | fast_hot | extracted core |
+| Residual offset 3-sigma, 25 mT range, 30 samples at -10 mT | at most 30 uT | 19.8 uT | tt | extracted core |
+| Residual offset 3-sigma, 5 mT range, 30 samples at -10 mT | at most 30 uT | 19.8 uT | tt | extracted core |
 | DC input impedance, 5 mT range, servo off | at most 5 ohm | 0.55 ohm | slow_cold | extracted core |
-| Settling error 12.5 us after a phase change, 25 mT range | at most 0.1 % | 0.0037 % | fast_hot | extracted core |
-| Settling error 12.5 us after a phase change, 5 mT range | at most 0.1 % | 0.019 % | fast_hot | extracted core |
+| Settling error 12.5 us after a phase change, 25 mT range | at most 0.1 % | 0.0039 % | fast_hot | extracted core |
+| Settling error 12.5 us after a phase change, 5 mT range | at most 0.1 % | 0.020 % | fast_hot | extracted core |
 | Phase margin, high-side bias amplifier | at least 55 deg | 76.7 deg | fast_hot | extracted core |
-| Phase margin, low-side bias amplifier | at least 55 deg | 81.3 deg | tt | extracted core |
+| Phase margin, low-side bias amplifier | at least 55 deg | 81.4 deg | tt | extracted core |
 | Phase margin, pre-amplifier, worse range | at least 55 deg | 75.4 deg | fast_hot | extracted core |
 | Phase margin, pre-amplifier loop of the core alone | at least 55 deg | 76.9 deg | fast_hot | signoff's extraction |
 | Phase margin, output common-mode loop | at least 55 deg | 83.6 deg | slow_cold | extracted core |
@@ -58,6 +58,13 @@ periodic noise analysis.
 | Supply power with the plate | at most 15 mW | 7.78 mW | tt | extracted core |
 | Transimpedance error against 2 x Rfb x Isc, worse range | at most 3 % | 0.17 % | tt | extracted core |
 | Transimpedance error at every corner | at most 25 % | 10.7 % | slow_cold | extracted core |
+| Real-number model against the transistors, output per mT, worse range | at most 2 % | 0.41 % | slow_cold | model and extracted core |
+| Nonlinearity over +/-25 mT (stretch), short sweep | at most 0.1 % | 0.036 % | tt | model |
+| Sequencer testbench failures | 0 | 0 | Icarus | RTL |
+| Sequencer outputs x or z after reset | 0 | 0 | Icarus | RTL |
+| Sequencer setup slack, slow and fast corners, 5 % derate | at least 0 | 45.7 ns | ss 100 C 1.60 V | routed |
+| Sequencer hold slack, slow and fast corners, 5 % derate | at least 0 | 0.097 ns | ff -40 C 1.95 V | routed |
+| Sequencer detailed-route violations | 0 | 0 | | routed |
 
 The project adds rows for cases of the design reviews that the locked table does not name:
 
@@ -67,25 +74,43 @@ The project adds rows for cases of the design reviews that the locked table does
 | Feedback-side switch at 0.8 V | at most 150 ohm | 134 ohm | slow_cold |
 | Range switch near 0.8 V | at most 500 ohm | 314 ohm | slow_cold |
 | Amplifier outputs at full scale, valid windows | 0.3 V to 1.3 V | 0.562 V to 1.030 V | slow_cold |
-| Bias-terminal reacquisition 2 us after a phase change (static Kelvin error 0.33 mV beside it) | at most 1 mV | 0.024 mV | slow_cold |
-| Offset-servo loop crossover, 5 mT range | at most 5 Hz | 2.6 Hz | fast_hot |
+| Bias-terminal reacquisition 2 us after a phase change (static Kelvin error 0.33 mV beside it) | at most 1 mV | 0.0026 mV | fast_hot |
+| Offset-servo loop crossover, 5 mT range | at most 5 Hz | 2.7 Hz | fast_hot |
 | Offset-servo span, smaller direction | at least 7.8 uA | 12.9 uA | slow_cold |
 | Offset-servo device margin Vds - Vdsat | at least 50 mV | 111 mV | fast_hot |
 | 0.1 % settling time, 5 mT range | at most 9 us | 4.6 us | slow_cold |
 | 0.1 % settling time, 25 mT range | at most 9 us | 1.1 us | slow_cold |
-| Plate terminals through every gap | 0.25 V to 1.35 V | 0.292 V to 1.302 V | slow_cold, fast_hot |
+| Plate terminals through every gap | 0.25 V to 1.35 V | 0.300 V to 1.319 V | fast_hot, slow_cold |
+| First valid window after reset, full scale, 3-sigma amplifier offset, both ranges | at most 2000 us | 712.8 us | slow_cold |
+| Residual offset of the first two valid cycles after reset, same start | at most 30 uT | 14.9 uT | slow_cold |
+| The model's own transimpedance error, worse range | at most 3 % | 0.19 % | tt |
+
+The hold slack is the worst over both library corners, reported by the flow's own timing after
+routing. The model bench takes its parameters from block simulations at each corner: the model
+gives 7.885 and 39.33 mV/mT at tt against the transistors' 7.893 and 39.36 mV/mT. The full field
+sweep (`make sweep`, 5 raw offsets by 21 fields, 4 cycles a point, with the tt parameters of the
+same CI run) gives a nonlinearity of 0.054 % and residual offsets within 2 uT at every raw offset;
+the model's seeded noise sets both.
+
+The start bench shows one start from reset without a preset servo state at slow_cold in both
+ranges, with full-scale field through acquisition and a 3-sigma amplifier offset of 0.3 mV: both
+outputs are inside 0.3 V to 1.3 V from the second cycle on. The residual offset of the first
+valid cycles (14.9 uT) scales with the amplifier offset, as in the mismatch samples: 1 mV gave
+49.2 uT and 49.8 uT in an earlier run of the same bench.
 
 The drawn core (`signoff run signoff/readout_core.toml`) passes DRC in KLayout and Magic with
 zero errors, matches LVS for all three leaves, and its planted layout fault (a feedback unit
 wired into the other chain) fails LVS. Areas: preamp 102,827 um2, spin_matrix 2,876 um2, rfb
 8,369 um2. A picture of the three leaves is in doc/drawn_core.png (`make png`).
 
+Four faults are planted, each a patch applied to a copy: the start-up device of the bias
+generator tied off (caught by bias_startup), a feedback unit left out of one side of rfb
+(caught by the model's own transimpedance row), the sequencer's deadband removed (caught by the
+sequencer testbench) and a feedback unit wired into the other chain (caught by LVS).
+
 Crossed corners (fast and hot at 1.62 V, slow and hot, slow and cold with low passives, fast and
 cold at 1.98 V, and the skewed processes at 1.62 V) run outside CI with `make crossings`; the
 results are in doc/design_notes.md.
-
-Not built yet: the sequencer and its flow, the real-number model and its agreement row, the
-field sweep with the nonlinearity row, and the datasheet.
 
 ## Use
 

@@ -317,12 +317,15 @@ budget's worst case. Both ranges had aop and aon inside 0.3 V to 1.3 V from the 
 The fast loop's error on aop - aon fell from 105 mV to 20 mV over cycles 2 to 10 in the 25 mT
 range (a time constant of about 4.5 cycles) and from 182 mV to 0.1 mV in the 5 mT range. Six
 fast cycles leave about 46 mV in the 25 mT range, of the order of the mode-switch step, so
-FAST_CYCLES is 6. The first valid window then comes 712.75 us after reset in both ranges (one
-discarded cycle, then 12.5 us into the next). With 1 mV of amplifier offset the first valid
-cycles read 49.8 uT and 49.2 uT at zero field, which is the known 65.5 uT per mV of the
-amplifier's offset across the plate's orientation-dependent conductance (about 49 uT per mV at
-slow_cold), not an error of the start. The bench in CI carries the 3-sigma offset instead (0.3 mV,
-from the mismatch samples' 19.9 uT at 65.5 uT per mV) and holds the result to the 3-sigma limit.
+FAST_CYCLES is 6. With 1 mV of amplifier offset the first valid window then came 712.75 us after
+reset in both ranges (one discarded cycle, then 12.5 us into the next), and the first two valid
+cycles read 49.8 uT and 49.2 uT at zero field. The bench in CI carries the 3-sigma offset instead
+(0.3 mV, from the mismatch samples' 19.9 uT at 65.5 uT per mV) and reads 14.9 uT and 14.8 uT,
+so the residual scales with the amplifier's offset as the mismatch mechanism does (its offset
+across the plate's orientation-dependent conductance, about 49.5 uT per mV at slow_cold), and the
+start adds nothing that shows. The first valid window comes 712.8 us after reset, both outputs
+are in range from the second cycle, and the amplifier's error at the first valid cycle is 7 mV in
+the 25 mT range and 93 mV in the 5 mT range, almost all of it the mode-switch step above.
 
 ## Drawn core
 
@@ -524,6 +527,13 @@ the range switch 351 ohm. The servo keeps a span of at least 10.2 uA and 71 mV o
 at every corner and crossing, and the start-up bench reads at most 1.8 us (ff, 1.98 V, -40 C,
 which read 54.8 us before the bias generator's cascodes).
 
+After the servo's fast input, the short benches and the margins bench ran again at all twelve
+corners (`make crossings`, then its margins command by hand, because `signoff sim` judges the
+tt-only row switch_gate_typical at every crossing and the make target stops there). The input
+impedance, the smallest phase margin and the smallest device margin of every corner in the table
+above came back the same to the digits shown (the loop-gain column was not compared), and the
+new servo devices are off or switches in the static phase.
+
 No crossing fails now. The 25 mT loop's phase margin at fs, 1.62 V, 105 C, which read 54.4
 degrees after the second offset attempt, is 64.5 degrees with the lead capacitors, and the
 common-mode loop keeps at least 80.8 degrees at every corner and crossing.
@@ -541,8 +551,18 @@ Plan review R6 asks for the CPU time of one offset run and the wall time of CI.
 | Whole `.ci/run` on a clean clone with an empty HOME, 8 cores, with the larger drawn pre-amplifier | 26 min 38 s and 23 min 3 s wall in two runs (CPU time not recorded) |
 | `signoff run signoff/ladvane.toml` in the work tree, 6 jobs, with the third offset attempt and the slow common-mode path | 20 min 56 s wall, 110 min CPU |
 | Whole `.ci/run` on a clean clone with an empty HOME, 8 cores, with the third offset attempt and the slow common-mode path | 14 min 43 s wall |
+| One offset transient with the co-simulated sequencer, 200 us, tt, 8 runs at once, before the shorter runs | about 110 s |
+| The same, 105 us from the phase-4 operating point, in CI | 60 s to 71 s |
+| Whole `.ci/run`, clean clone, empty HOME, 8 cores, with the sequencer, start, model, sweep and flow benches, 200 us offset runs | 33 min 32 s wall, 164 min CPU |
+| Whole `.ci/run`, the same, with the shorter runs (137233a) | 28 min 35 s wall, 148 min CPU |
 
-The offset bench's transients set a maximum step of 50 ns, and the spin bench keeps 20 ns for
-its settling figures. The larger pre-amplifier's extracted netlist made the channel benches
-slower. The last CI run, with nothing else on the machine, left about 15 minutes of the
-30-minute budget on 8 cores.
+In that last run the benches took, summed over their runs (wall time of each run, so about their
+CPU time, except start and flow, which run two processes): offset 87 min, spin 12 min, model
+8 min, start 8 min wall, loops 6 min, flow 3 min, sweep 2 min, the rest under 2 min. The faults
+took 188 s and the drawn core's configuration about 4 min after the channel's.
+
+The offset, spin and model benches' transients set a maximum step of 50 ns. The spin bench had
+20 ns for its settling figures. At 50 ns its settling error, settling time and gap figures moved by
+less than 10 % against the 20 ns figures at every corner, so it runs at 50 ns. The last CI run
+left about 1.5 minutes of the 30-minute budget on 8 cores, and its 148 minutes of CPU time keep
+under the 160 minutes that a 2-core machine can run inside CI's 120 minutes.
