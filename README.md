@@ -28,7 +28,8 @@ doc/datasheet.md describes the macro for its users.
 
 The figures below come from the `.ci/run` of commit 137233a on a clean clone with an empty HOME
 (`signoff run` of signoff/ladvane.toml and signoff/readout_core.toml, 28 min 35 s wall and
-148 min CPU on 8 cores). Both configurations end SIGNOFF PASS. In the channel benches the drawn
+148 min CPU on 8 cores). Both configurations end SIGNOFF PASS. The `.ci/run` of 0ec6df7, which
+changed only documents and plots, gave the same figures in 24 min 10 s wall and 132 min CPU. In the channel benches the drawn
 leaves (preamp, spin_matrix, rfb) are their extracted netlists: Magic's capacitance-only
 extraction with each device's parallel fingers joined by scripts/merge_fingers.py. The bias
 generator, both bias amplifiers, gap_hold and the offset servo are xschem schematics with

@@ -555,6 +555,7 @@ Plan review R6 asks for the CPU time of one offset run and the wall time of CI.
 | The same, 105 us from the phase-4 operating point, in CI | 60 s to 71 s |
 | Whole `.ci/run`, clean clone, empty HOME, 8 cores, with the sequencer, start, model, sweep and flow benches, 200 us offset runs | 33 min 32 s wall, 164 min CPU |
 | Whole `.ci/run`, the same, with the shorter runs (137233a) | 28 min 35 s wall, 148 min CPU |
+| Whole `.ci/run`, the same code with the documents added (0ec6df7) | 24 min 10 s wall, 132 min CPU |
 
 In that last run the benches took, summed over their runs (wall time of each run, so about their
 CPU time, except start and flow, which run two processes): offset 87 min, spin 12 min, model
@@ -564,5 +565,5 @@ took 188 s and the drawn core's configuration about 4 min after the channel's.
 The offset, spin and model benches' transients set a maximum step of 50 ns. The spin bench had
 20 ns for its settling figures. At 50 ns its settling error, settling time and gap figures moved by
 less than 10 % against the 20 ns figures at every corner, so it runs at 50 ns. The last CI run
-left about 1.5 minutes of the 30-minute budget on 8 cores, and its 148 minutes of CPU time keep
-under the 160 minutes that a 2-core machine can run inside CI's 120 minutes.
+left 1.5 to 6 minutes of the 30-minute budget on 8 cores, and its 132 to 148 minutes of CPU
+time keep under the 160 minutes that a 2-core machine can run inside CI's 120 minutes.
