@@ -129,7 +129,7 @@ def settle_time(columns, cycle_start):
     return worst
 
 
-def gap_range(columns, first=PHASE):
+def gap_range(columns, first=SPIN_CYCLES["pos"]):
     """Lowest and highest plate terminal through every gap from the given phase change on."""
     time = columns["time"]
     inside = np.zeros(time.shape, dtype=bool)
@@ -205,7 +205,7 @@ def spin_figures(runs):
         figures[f"gain_error_pct_{scale}"] = error
         figures[f"settle_pct_{scale}"] = max(settling_pct(columns, start) for start in SPIN_CYCLES.values())
         figures[f"settle_us_{scale}"] = max(settle_time(columns, start) for start in SPIN_CYCLES.values()) * 1e6
-        figures[f"gap_min_v_{scale}"], figures[f"gap_max_v_{scale}"] = gap_range(columns, SPIN_CYCLES["pos"])
+        figures[f"gap_min_v_{scale}"], figures[f"gap_max_v_{scale}"] = gap_range(columns)
         low, high = output_range(columns, SPIN_CYCLES.values())
         figures[f"out_min_v_{scale}"] = low
         figures[f"out_max_v_{scale}"] = high

@@ -29,9 +29,7 @@ TEST_CURRENT = 1e-6  # the core deck's differential test current, A
 SERVO_LOOP = 2 * 125e3  # the servo deck closes through 2 x 125 kohm
 FIELD_DIGITS = 9  # the plate file's fields are rounded to 1 nT
 
-# the fast rate of a servo without a fast input, and the noise seed, as in the model
-SERVO_RATE_FAST = 0.100
-NOISE_SEED = 1
+NOISE_SEED = 1  # as in the model
 
 PRINTED = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
@@ -226,12 +224,9 @@ def agreement_pct(model, transistor):
 
 # RUNS
 
-def simulate(deck, work, log_name, extra_env=None):
-    env = dict(os.environ)
-    env.update(extra_env or {})
+def simulate(deck, work, log_name):
     with open(work / log_name, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, env=env, stdout=log,
-                                stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=log, stderr=subprocess.STDOUT)
     text = (work / log_name).read_text(errors="replace")
     failures = [line for line in text.splitlines() if SPICE_ERROR.match(line)]
     if result.returncode != 0 or failures:

@@ -34,7 +34,7 @@ def cycle_inside(columns, cycle_start, name, low, high):
 
 
 def window_levels(columns, cycle_start):
-    """Mean of valid in the middle of each window of one cycle."""
+    """Level of valid in the middle of each window of one cycle."""
     return [demod.value_at(columns["time"], columns["valid"], (start + stop) / 2)
             for start, stop in demod.phase_windows(cycle_start)]
 
