@@ -4,9 +4,9 @@ Design review
 The plan of the channel was reviewed before design work against the requirements alone, by
 working concrete cases through it. A second review of the plan added cases S1 to S3. The first
 built channel was then reviewed from its netlists, waveforms and single-bench runs (cases L1 to
-L8), and the amended plan once more (cases A1 to A3). The table keeps each finding that held, its
-fix, and the test or run that covers it. A finding whose test belongs to a part that is not built
-yet says so, and the part stands in ``signoff/pending``.
+L8), the amended plan once more (cases A1 to A3), and the datasheet (case D1). The table keeps
+each finding that held, its fix, and the test or run that covers it. A finding whose test
+belongs to a part that is not built yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -220,3 +220,9 @@ yet says so, and the part stands in ``signoff/pending``.
      - Start bench at slow_cold in both ranges (rows start_first_valid and start_offset),
        which prints the first cycle with both outputs in range and the time to the first
        valid window.
+   * - D1
+     - Datasheet: phases 2 and 4 omitted that read + goes to rn; offset figures omitted the
+       plate's contact resistances.
+     - minor
+     - Sentence under the phase table; resistances in the Plates row and README.
+     - Documents only.

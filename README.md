@@ -33,8 +33,9 @@ changed only documents and plots, gave the same figures in 24 min 10 s wall and 
 leaves (preamp, spin_matrix, rfb) are their extracted netlists: Magic's capacitance-only
 extraction with each device's parallel fingers joined by scripts/merge_fingers.py. The bias
 generator, both bias amplifiers, gap_hold and the offset servo are xschem schematics with
-estimated wire loads and junction areas. The sequencer runs as RTL in Icarus, co-simulated
-under d_cosim in the offset, spin, start and model benches. Each value is the worst over tt,
+estimated wire loads and junction areas. The plate has contact resistances of 1.5, 0.75, 2.25
+and 0.75 ohm at t1 to t4. The sequencer runs as RTL in Icarus, co-simulated under d_cosim in
+the offset, spin, start and model benches. Each value is the worst over tt,
 slow_cold and fast_hot, or the 3-sigma of 30 fixed-seed mismatch samples at tt where the row
 says so. Noise is a .noise estimate of one static phase, because ngspice has no periodic noise
 analysis.

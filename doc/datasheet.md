@@ -37,7 +37,7 @@ chop, wide, servo_en and servo_fast), which are active high, all low being the g
 |---|---|
 | Supply | 1.62 V to 1.98 V |
 | Temperature | -40 C to 105 C |
-| Plates | four parallel octagonal n-well plates, 1320 ohm between opposing terminals, 39.4 uA/V/T, raw offset up to 10 mT |
+| Plates | four parallel octagonal n-well plates, 1320 ohm between opposing terminals, 39.4 uA/V/T, raw offset up to 10 mT; contact resistances 1.5, 0.75, 2.25 and 0.75 ohm at t1 to t4 in every offset figure; the residual offset under mismatch grows with their spread |
 | Load | 200 kohm and 1 pF a side to 0.8 V |
 | References | vrefh, vrefl and vcm from sources of 1 kohm or less. vcm takes a few pC of the plate's charge in every gap |
 | Supply decoupling | the supply current falls by the plate's share (about 3.7 mA at tt) for each 100 ns gap |
@@ -54,6 +54,9 @@ gap, 50 ns from the select edges on either side.
 | 2 | t2 | t4 | t3 | t1 | 1 |
 | 3 | t3 | t1 | t4 | t2 | 0 |
 | 4 | t4 | t2 | t1 | t3 | 1 |
+
+With chop 1 the read + terminal goes to the pre-amplifier's inverting side, so the sequencer
+selects rp1 and rn3 in phase 2 and rp3 and rn1 in phase 4.
 
 The output is valid from 12.5 us to 25 us of each phase, and valid is high exactly then (counts 125
 to 249). The mean of outp - outn over the four valid windows of a cycle is the field reading. A
