@@ -4,9 +4,10 @@ Design review
 The plan of the channel was reviewed before design work against the requirements alone, by
 working concrete cases through it. A second review of the plan added cases S1 to S3. The first
 built channel was then reviewed from its netlists, waveforms and single-bench runs (cases L1 to
-L8), the amended plan once more (cases A1 to A3), and the datasheet (case D1). The table keeps
-each finding that held, its fix, and the test or run that covers it. A finding whose test
-belongs to a part that is not built yet says so, and the part stands in ``signoff/pending``.
+L8), and the amended plan once more (cases A1 to A3). Case D1 is a single finding on the
+datasheet, not a review of it. The table keeps each finding that held, its fix, and the test or
+run that covers it. A finding whose test belongs to a part that is not built yet says so, and
+the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
